@@ -1,0 +1,41 @@
+osc: start-up, swing, supply current and peak device voltages from enable
+.include netlist/coil.spice
+.include netlist/vco.spice
+.param code=0 vtune={vdd/2} ib_start=100u en_start=0 t_en=2n
+.include benches/drive.spice
+
+* 1 mV differential imbalance as a charge step at the enable edge, sized
+* for the planned differential tank capacitance at each code
+.param cdiff={code > 15 ? 1.01p : 0.65p}
+iimb xvco.n xvco.p pulse(0 {1m*cdiff/10p} {t_en} 1p 1p 9p 1)
+
+.control
+set wr_singlescale
+save xvco.p xvco.n outp outn xvco.tail vdd#branch c4 xvco.xbank.xcell4_0.plate_p xvco.xbank.xcell4_0.plate_n xvco.xvaractor.gate_p xvco.xvaractor.gate_n vtune
+foreach k 0 31
+  alterparam code = $k
+  reset
+  tran 2p 72n 0 3.5p
+  let vd = v(xvco.p)-v(xvco.n)
+  let vo = v(outp)-v(outn)
+  let isup = -i(vdd)
+  wrdata osc_{$k}.txt vd vo isup v(xvco.p) v(xvco.n) v(xvco.tail)
+  wrdata devices_{$k}_mid.txt v(c4) v(xvco.xbank.xcell4_0.plate_p) v(xvco.xbank.xcell4_0.plate_n) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) v(vtune)
+  reset
+  option reltol=1e-4 vntol=1e-7
+  tran 2p 72n 0 3.5p
+  let vd = v(xvco.p)-v(xvco.n)
+  wrdata osc_{$k}_tight.txt vd
+  option reltol=1e-3 vntol=1e-6
+end
+
+* peak device voltages at code 0 and the ends of the tuning range
+alterparam code = 0
+foreach tuning 0.2 1.6
+  alterparam vtune = $tuning
+  reset
+  tran 2p 30n 0 3.5p
+  wrdata devices_0_{$tuning}.txt v(xvco.p) v(xvco.n) v(xvco.tail) v(c4) v(xvco.xbank.xcell4_0.plate_p) v(xvco.xbank.xcell4_0.plate_n) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) v(vtune)
+end
+.endc
+.end

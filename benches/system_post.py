@@ -1,0 +1,230 @@
+"""Figures of the system bench, read from the event dump that the deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+REFCLK_HZ = 32e6
+DIVIDE = 16
+SETTLE_TOLERANCE = 0.005
+FINAL_SPAN_S = 20e-9
+QUIET_SPAN_S = 100e-9
+
+CODE_BITS = [f"c{k}_d" for k in range(4, -1, -1)]
+COUNT_BITS = [f"n{k}_d" for k in range(12, -1, -1)]
+TARGET_BITS = [f"t{k}_d" for k in range(12, -1, -1)]
+SIGNALS = ["refclk_d", "en_d", "fdiv", "window_d", "decided_d", "done_d"] + CODE_BITS + COUNT_BITS + TARGET_BITS
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_vcd(path):
+    """Return ({name: [(time_s, value)]}, last_time_s) for the scalar wires of a VCD file."""
+    text = Path(path).read_text()
+    if "$enddefinitions" not in text:
+        raise BenchError(f"{path}: no VCD header")
+    header, body = text.split("$enddefinitions", 1)
+
+    words = header.split()
+    scale = None
+    if "$timescale" in words:
+        spec = "".join(words[words.index("$timescale") + 1:words.index("$end", words.index("$timescale"))])
+        units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+        number = spec.rstrip("munpfs")
+        unit = spec[len(number):]
+        if unit not in units or not number.isdigit():
+            raise BenchError(f"{path}: unreadable timescale {spec!r}")
+        scale = int(number) * units[unit]
+    if scale is None:
+        raise BenchError(f"{path}: no timescale")
+
+    names = {}
+    position = 0
+    while "$var" in words[position:]:
+        position = words.index("$var", position)
+        kind, width, ident, name = words[position + 1:position + 5]
+        if width != "1":
+            raise BenchError(f"{path}: {name} is not a single bit")
+        names[ident] = name
+        position += 5
+
+    changes = {name: [] for name in names.values()}
+    time = 0.0
+    last = 0.0
+    for token in body.split()[1:]:
+        if token.startswith("$"):
+            continue
+        if token.startswith("#"):
+            try:
+                time = int(token[1:]) * scale
+            except ValueError:
+                raise BenchError(f"{path}: bad time {token!r}") from None
+            last = max(last, time)
+            continue
+        value, ident = token[0].lower(), token[1:]
+        if value not in "01xz" or ident not in names:
+            raise BenchError(f"{path}: bad value change {token!r}")
+        changes[names[ident]].append((time, value))
+    return changes, last
+
+
+def value_at(changes, time):
+    """Value of a wire just after time, including a change at exactly that time."""
+    value = "x"
+    for when, new in changes:
+        if when > time:
+            break
+        value = new
+    return value
+
+
+def bus_at(signals, bits, time):
+    word = "".join(value_at(signals[bit], time) for bit in bits)
+    if set(word) - {"0", "1"}:
+        raise BenchError(f"unknown bus value {word} at {time * 1e9:.3f} ns")
+    return int(word, 2)
+
+
+def edges(changes, level, start=float("-inf"), stop=float("inf")):
+    """Times at which the wire goes to level within [start, stop]; the initial value is no edge."""
+    times = []
+    previous = None
+    for when, value in changes:
+        if previous is not None and value == level and previous != level and start <= when <= stop:
+            times.append(when)
+        previous = value
+    return times
+
+
+def mean_frequency(fdiv_rises, start, stop):
+    """Carrier frequency from the fdiv rising edges inside [start, stop]."""
+    inside = [t for t in fdiv_rises if start <= t <= stop]
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two fdiv edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return DIVIDE * (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settle_time(fdiv_rises, start, stop):
+    """Time from which every fdiv period stays within tolerance of the final frequency."""
+    rises = [t for t in fdiv_rises if start <= t <= stop]
+    if len(rises) < 3 or rises[-1] - rises[0] < 2 * QUIET_SPAN_S:
+        raise BenchError("too few carrier cycles after the final code to judge settling")
+    final = mean_frequency(rises, rises[-1] - FINAL_SPAN_S, rises[-1])
+    settled = start
+    for first, second in zip(rises, rises[1:]):
+        if abs(DIVIDE / (second - first) / final - 1.0) > SETTLE_TOLERANCE:
+            settled = second
+    if settled > rises[-1] - QUIET_SPAN_S:
+        raise BenchError(f"the carrier is still moving in the last {QUIET_SPAN_S * 1e9:.0f} ns before {stop * 1e9:.2f} ns")
+    return settled, final
+
+
+def analyse_period(signals, fdiv_rises, enable, disable):
+    refclk_rises = edges(signals["refclk_d"], "1", enable, disable)
+    windows = list(zip(edges(signals["window_d"], "1", enable, disable),
+                       edges(signals["window_d"], "0", enable, disable)))
+    strobes = edges(signals["decided_d"], "1", enable, disable)
+    if len(strobes) != 2:
+        raise BenchError(f"{len(strobes)} decisions after en at {enable * 1e9:.2f} ns, expected 2")
+
+    decisions = []
+    for index, strobe in enumerate(strobes):
+        closed = [window for window in windows if window[1] < strobe]
+        if not closed:
+            raise BenchError(f"no window before the decision at {strobe * 1e9:.2f} ns")
+        opened, shut = closed[-1]
+        frequency = mean_frequency(fdiv_rises, opened, shut)
+        expected = frequency / DIVIDE * (shut - opened)
+        count = bus_at(signals, COUNT_BITS, strobe)
+        target = bus_at(signals, TARGET_BITS, strobe)
+        code = bus_at(signals, CODE_BITS, strobe)
+
+        # the first decision sets bit 4 and the second bit 3, high when the carrier ran fast
+        taken = bool(code >> (4 - index) & 1)
+        # counts are whole, so count > target splits the carrier at target + 1/2
+        truth = expected > target + 0.5
+        decisions.append({
+            "frequency": frequency,
+            "expected": expected,
+            "count": count,
+            "target": target,
+            "wrong": taken != truth,
+            "margin": abs(count - target),
+        })
+
+    changes = sorted({when for bit in CODE_BITS for when, _ in signals[bit] if enable < when < disable})
+    cycles = [sum(1 for rise in refclk_rises if rise <= when) for when in changes]
+    if not changes or abs(changes[-1] - strobes[-1]) > 1e-12:
+        raise BenchError(f"the final code after en at {enable * 1e9:.2f} ns does not come with the last decision")
+    if value_at(signals["done_d"], strobes[-1]) != "1":
+        raise BenchError(f"done did not rise with the final code after en at {enable * 1e9:.2f} ns")
+
+    settled, final = settle_time(fdiv_rises, changes[-1], disable)
+    return {
+        "decisions": decisions,
+        "cycles": cycles,
+        "final_code": bus_at(signals, CODE_BITS, changes[-1]),
+        "final_frequency": final,
+        "settle": settled - enable,
+    }
+
+
+def analyse(path):
+    signals, last = read_vcd(path)
+    missing = [name for name in SIGNALS if name not in signals]
+    if missing:
+        raise BenchError(f"{path}: missing {', '.join(missing)}")
+
+    fdiv_rises = edges(signals["fdiv"], "1")
+    rises = edges(signals["en_d"], "1")
+    falls = edges(signals["en_d"], "0")
+    if not rises:
+        raise BenchError(f"{path}: en never rises")
+
+    periods = []
+    for enable in rises:
+        later = [fall for fall in falls if fall > enable]
+        periods.append(analyse_period(signals, fdiv_rises, enable, later[0] if later else last))
+    return periods
+
+
+def figures(periods):
+    decisions = [decision for period in periods for decision in period["decisions"]]
+    cycles = [cycle for period in periods for cycle in period["cycles"]]
+    lines = [
+        f"wrong_decisions = {sum(decision['wrong'] for decision in decisions)}",
+        f"settle_us = {max(period['settle'] for period in periods) * 1e6:.4f}",
+    ]
+    for index, decision in enumerate(decisions, 1):
+        lines.append(f"margin_counts_{index} = {decision['margin']}")
+        lines.append(f"window_ghz_{index} = {decision['frequency'] / 1e9:.4f}")
+    for index, cycle in enumerate(cycles, 1):
+        lines.append(f"code_change_cycle_{index} = {cycle}")
+    for index, period in enumerate(periods, 1):
+        lines.append(f"final_code_{index} = {period['final_code']}")
+    return lines
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print("system_post: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    if path.is_dir():
+        path = path / "system.vcd"
+    try:
+        lines = figures(analyse(path))
+    except (BenchError, OSError) as error:
+        print(f"system_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,165 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. The bench or deck named
+is the one that showed it.
+
+Core and integration
+--------------------
+
+Tank far above the band with the first pair
+    The first pair (two 48 um devices for 1.5 mA each at gm/id 8) and the
+    5.3 nH coil resonated above 3.6 GHz at code 0 in the tank deck at tt. The
+    parts outside the bank and the varactor came to about 0.14 pF
+    differential, against about 0.46 pF in the frequency plan. A coil large
+    enough to tune 0.33 pF to 2.72 GHz would need about 17 nH, which no met5
+    coil of Q 8 reaches. The pair was widened to 320 um, where its gate
+    capacitance supplies the fixed capacitance with the MOS spread rather
+    than the MIM spread, and the tail was cut to 2.0 mA, since the bank's Q
+    of 60 to 95 put Rp at about 1.1 kohm at code 0.
+
+Carrier above the small-signal resonance
+    The cover deck read code 31 at 2.367 GHz at ff_cold, 4% above the tank
+    deck's small-signal resonance and over the 2.30 GHz limit. The shift
+    held at 0.9 V peak-to-peak as at 2.0 V, so it is the large-signal
+    capacitance of the switching pair and the bank rather than a slow bias
+    node. The coil was enlarged from 380 to 400 um (5.30 to 5.78 nH), which
+    centres the worst ends, code 0 at ss_hot and code 31 at ff_cold, 1.5%
+    inside their limits.
+
+Tightened tolerances ignored after reset
+    The osc deck's second transient, with reltol and vntol tenfold tighter,
+    gave results identical to the last digit. ngspice's reset restores the
+    deck's options, so an option set before it is lost. The option is now set
+    after the reset.
+
+Control variables in file names
+    ``wrdata tank_$k.txt`` stopped with "k.txt: no such variable", because
+    ngspice reads the period as part of the name. The decks write
+    ``tank_{$k}.txt``.
+
+Supply not saved for the mid-rail tuning
+    The overlap deck took mid-rail from ``v(vdd)/2`` after an operating point,
+    but its save list held only the tank nodes, so every mid-rail run got an
+    empty tuning voltage. vdd is now saved.
+
+Capacitor bank and varactor
+---------------------------
+
+Pull-up resistance spread over the corners
+    The first off-state bias drove each long pull-up nfet (w=0.42 l=4) with its
+    gate at vdd and its source at a vdd/2 divider. Its resistance at zero
+    drain-source voltage ranged from 136 kohm at ff_cold to 1.05 Mohm at
+    ss_cold, because the gate overdrive is small and set by the threshold. A
+    value low enough for a 20 ns recharge at ss_cold would have left an
+    off-state Q of about 20 at ff_cold (estimated from the plate parasitic). The mid bias is now the source of a diode-connected nfet of the
+    same channel length, and every pull-up copies its gate-source voltage, so
+    the resistance follows the bias current. The bank's code-0 Q is now 48 to
+    95 and the one-cell time constant 4.8 to 14.7 ns over the four corners.
+
+Bias sag when bit 4 turns off
+    Turning off 16 cells at once charges 32 plates from the mid bias. With a
+    10 uA bias the node fell from 0.96 to 0.66 V at tt, and the plate time
+    constant was 27 ns at ss_hot. Doubling the MOS decoupling changed nothing,
+    because an nfet gate at 0.8 to 1 V is barely inverted and gave only 1.7 pF
+    for 800 um^2. The diode width was doubled to 110 fingers and its current
+    raised to 23 to 40 uA, so the follower recharges the node itself. The bit-4
+    time constant is now 19.5 ns at ss_hot, the worst case.
+
+Decoupling device outside the model bins
+    An nfet_01v8 decoupling device of w=30 l=30 stopped ngspice with "could not
+    find a valid modelname", because no bin covers a 30 um length. The device
+    is now w=40 l=20 nf=2.
+
+Unequal switch junctions on the two plates
+    The first switch used nf=4, which gives two drain strips and three source
+    strips (1.74 against 2.61 um^2), so the p and n plates of every cell carried
+    different junction capacitance. nf=3 gives equal areas. The MIM was
+    lengthened from 3.8 to 3.85 um to restore the 11.7 fF step.
+
+Varactor oxide in the DC connections
+    With the gate on vtune and the well on the tank, or the reverse, the gate
+    oxide sees vdd plus the 0.6 V swing minus vtune, 2.38 V at ff_cold with
+    vtune at 0.2 V. Both DC connections were rejected for AC coupling, which
+    keeps the oxide below 1.5 V.
+
+Inversion step off mid-rail at ss_cold
+    AC coupling with the gate grounded uses the inversion step, which sits at
+    vtune 0.80 to 1.05 V. At ss_cold mid-rail (0.81 V) fell in the depletion
+    valley, where lowering vtune reduced the capacitance by under 0.1 LSB before
+    accumulation raised it again. The varactor now uses the accumulation step,
+    placed by a gate bias that follows a pfet diode in temperature.
+
+Low varactor Q in accumulation
+    The first accumulation design (one w=28 l=0.5 device per side) had a Q of 35
+    to 37 at low vtune. The kit's pfet model attaches a fixed body resistance to
+    every instance, so Q falls in proportion to the width of one instance (21 for
+    a single 45 um device, 198 for 5 um). Each side is now nine 5 um devices with
+    their own well ties, and the gate length is 0.35 um, which also softens the
+    step. The lowest Q is now 160 (ff_cold).
+
+Gate-bias diode starved by its divider
+    In the first gate-bias network the divider fed more current into the diode
+    node than its load resistor drew, so the pfet diode was off and the gate
+    bias no longer followed temperature (1.223 V at ss_hot against 1.216 V at
+    ss_cold). The load resistor was shortened to 150 um and the divider
+    lengthened to 455 um, so the diode carries most of the load current, and
+    the gate bias now moves from 0.97 V (ss_cold) to 1.11 V (ss_hot).
+
+Search logic and system deck
+----------------------------
+
+Short-window search one cycle over budget
+    Counting the cycles of the first register-transfer design gave 22 cycles from
+    en to the final code against 21. The first window opened on the edge after the
+    reset synchroniser's second flop rose. The window register is now loaded from
+    the first synchroniser flop while the second is still low, so the window opens
+    on the same edge as the release (edge 2), and the code changes on edges 11 and
+    21. Every other register keeps its reset value until the first flop is high,
+    so none of them changes on the edge that may follow the asynchronous release.
+
+Icarus warnings on constant part selects
+    Icarus 13 printed "constant selects in always_* processes are not fully
+    supported" for every slice of the code register in the next-code logic. The
+    successive-approximation update is now written with a trial-bit mask and whole
+    vectors, which Icarus, Verilator and yosys read without a warning.
+
+``inside`` not supported by Icarus
+    The testbench used ``code inside {...}`` for a short-window check and Icarus
+    refused it ("inside expressions not supported yet"). The check was rewritten as
+    a known-answer case (target 27 ends on code 16), which also catches a shifted
+    comparison threshold that the set membership let through.
+
+Testbench hang on an unknown code
+    With a broken counter clear, the code went unknown and the behavioural fdiv
+    source computed a delay from ``f_vco[code]``. The delay was zero, and the run
+    never advanced in time. The source now runs at the code-16 frequency while the
+    code is unknown, and a 20 ms watchdog ends the run as a failure.
+
+Icarus cannot be restarted after an ngspice reset
+    A deck with two transients separated by ``alterparam`` and ``reset`` ran the
+    first search correctly. In the second, libvvp reported "This VVP simulation has
+    already run and can not be reused" and d_cosim warned of mismatched input and
+    output counts (23/0 and 21/0), so the search was absent. The two targets now
+    share one transient. en falls after the first search, the target changes while
+    en is low, and en rises again for the second search, with a fresh start-up
+    imbalance on the tank.
+
+Second start of the transistor VCO stopped by the time step
+    With the transistor VCO at tt, the first search ran, but the transient stopped
+    at the second enable edge (1.1885 us) with "Timestep too small ... trouble with
+    node vkick#branch". The start-up kick and en had their breakpoints at the same
+    instant, and the comparator, with its threshold at 0 V, toggled the divider on
+    numerical residue while the carrier was stopped (seen before the first enable).
+    A shortened deck with the second edge at 438.5 ns did not fail. The kick now
+    starts 100 ps after the en edge and the comparator threshold is 10 mV. With
+    both changes the full 2.19 us run completed. The two changes were made
+    together, so which of them cleared the failure is not known.
+
+Slow carrier drift hidden by the final average
+    The first settling measure took the final frequency as the mean over the last
+    100 ns of an enable period. A carrier that settles with a 300 ns time constant
+    stayed within 0.5% of that mean over the last 100 ns and passed, as the unit
+    test of that case showed. The final frequency is now the mean over the last
+    20 ns, and any divided period outside 0.5% of it in the last 100 ns fails the
+    bench.

@@ -1,0 +1,153 @@
+Varactor
+========
+
+The varactor is a pair of pfet_01v8 MOS capacitors used in accumulation,
+each coupled to its tank node through a series cap_mim_m3_1. Source, drain
+and n-well of every device are tied to vtune, and the gates are biased
+through 210 kohm res_high_po resistors from an internal gate bias (gbias).
+Lowering vtune drives the surface further into accumulation and raises the
+capacitance, so the frequency rises with vtune.
+
+Ports
+-----
+
+==========  =========  ==============================================
+Port        Direction  Description
+==========  =========  ==============================================
+p, n        inout      tank nodes, at vdd DC
+vtune       in         tuning voltage, 0.2 to 1.6 V
+vdd, vss    supply     supply (gate bias only) and ground
+==========  =========  ==============================================
+
+Choice of connection
+--------------------
+
+The C-V curve of the device (source, drain and well tied) was measured at
+every corner before the connection was chosen. Its inversion step lies at a
+gate-to-well voltage of -0.80 V (ss_hot) to -1.05 V (ss_cold), and its
+accumulation step at +0.11 V (ss_cold) to +0.32 V (ss_hot) for a 0.5 um
+gate, with a low-capacitance valley between them.
+
+* Gate on vtune and well on the tank puts the inversion step near mid-rail,
+  but the oxide sees vdd plus the swing minus vtune, 2.38 V at ff_cold with
+  vtune at 0.2 V. The well-to-substrate capacitance and loss would also sit
+  on the tank.
+* Gate on the tank and well on vtune keeps the device in accumulation over
+  most of the range, with its step at vtune 1.3 V (ss_hot) to beyond 1.6 V
+  (ff_cold), and gives the same 2.38 V oxide peak at vtune 0.2 V.
+* AC coupling with the gate grounded and the well on vtune puts the
+  inversion step at vtune 0.80 to 1.05 V. At ss_cold mid-rail (0.81 V) then
+  sits in the valley, and vtune can lower the capacitance by less than 0.1
+  LSB before it rises again below 0.5 V.
+
+AC coupling with the accumulation step is used. The oxide stays below 1.5 V,
+the well and its substrate loss are on vtune instead of the tank, and the
+step is placed by the gate bias. The gate bias must move with temperature,
+because the accumulation step moves by about +1.6 mV/K. It is derived from a
+diode-connected pfet from vdd, whose source-gate voltage is Vsg, as
+gbias = vdd - 0.64 Vsg. This gives 1.22 V at tt, 1.11 V at ss_hot, 0.97 V at
+ss_cold and 1.31 V at ff_cold.
+
+The kit's pfet model attaches a fixed body resistance network to every
+instance, so in accumulation Q falls as the width of one instance grows (Q
+times width is about 990 um at tt). Each side is therefore built from nine
+separate 5 um devices, each drawn with its own well tie. A single 45 um
+device gave an accumulation Q of 21.
+
+Sizes
+-----
+
+==============================  ===========================  ==========================================
+Device                          Size                         Reason
+==============================  ===========================  ==========================================
+Coupling MIM, each side         11.2 x 11.2 um (258 fF)      about twice the largest varactor C, so the
+                                                             gate swing stays near 0.5 V peak
+Varactor, each side             9 x pfet w=5 l=0.35          2 LSB over 0.2 to 1.6 V, a soft step, and Q
+                                                             above 150
+Gate resistors                  res_high_po w=0.35 l=215     about 210 kohm, Q above 150 at the lowest C
+Bias diode                      pfet w=40 l=0.5 nf=8         Vsg tracks the accumulation step in
+                                                             temperature
+Diode load                      res_high_po w=0.35 l=150     sets the diode current
+Divider, vdd to gbias to diode  res_high_po l=290 and l=165  gbias = vdd - 0.64 Vsg
+gbias decoupling                nfet w=10 l=10               AC ground for the gate resistors
+==============================  ===========================  ==========================================
+
+Estimated wire loads, removed after extraction: 5 fF from each gate node to
+vss (MIM bottom plate and gate wiring) and 3 fF from each of p and n to vss.
+
+The netlist contains 27 kit devices (19 pfet_01v8, 2 cap_mim_m3_1, 5
+res_high_po and one nfet_01v8), 4 estimated wire-load capacitors and 9
+nets.
+
+C-V and Q
+---------
+
+All figures are from the schematic, simulated by ``benches/varactor_cv.sp``
+at the corner named in each row, with the tank nodes at vdd and vtune
+driven through 10 kohm. The table gives the capacitance per side (twice the
+differential value), read at 2.45 GHz. Q is the lowest over the whole
+sweep and over 2.2 to 2.7 GHz.
+
+=======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
+Corner   vtune   0.2    0.4    0.6    0.8        mid    1.0    1.2    1.4    1.6
+=======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
+tt       C (fF)  93.3   91.0   87.3   76.6       68.6   62.0   53.5   48.8   46.5
+ss_hot   C (fF)  95.3   91.4   80.7   65.0       64.3   55.6   50.6   48.6   51.5
+ss_cold  C (fF)  96.3   93.5   87.9   70.4       69.5   57.9   51.4   47.5   46.0
+ff_cold  C (fF)  90.1   88.6   86.5   83.2       73.6   72.8   59.2   51.6   47.1
+=======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
+
+Mid-rail is vdd/2: 0.90 V at tt, 0.81 V at ss_hot and ss_cold, 0.99 V at
+ff_cold.
+
+The reach is counted in bank steps of 11.7 fF differential (23.4 fF per
+side), monotonically from mid-rail.
+
+===================================  =======  =======  =======  =======
+Figure                               tt       ss_hot   ss_cold  ff_cold
+===================================  =======  =======  =======  =======
+Differential C at vtune 0.2 V (fF)   46.6     47.6     48.2     45.1
+Differential C at mid-rail (fF)      34.3     32.2     34.8     36.8
+Differential C at vtune 1.6 V (fF)   23.2     25.8     23.0     23.6
+Change over 0.2 to 1.6 V (LSB)       2.00     1.87     2.15     1.84
+Reach up from mid-rail (LSB)         1.05     1.32     1.15     0.71
+Reach down from mid-rail (LSB)       0.95     0.67     1.00     1.13
+Monotonic range (V)                  0.2-1.6  0.2-1.4  0.2-1.6  0.2-1.6
+Lowest Q                             175      199      177      160
+Gate bias (V)                        1.22     1.11     0.97     1.31
+Gate bias current (uA)               5.9      4.8      3.7      7.3
+Peak gate-to-well voltage (V)        1.40     1.31     1.16     1.48
+Gate noise at 1 MHz (nV/rtHz)        57.8     62.4     49.5     50.3
+===================================  =======  =======  =======  =======
+
+The peak gate-to-well voltage comes from the transient in the same deck,
+with a 0.6 V peak sine per side at 2.7 GHz and vtune at 0.2 and 1.6 V. The
+gate swings about 0.5 V peak, so the large signal spreads over roughly 1 V
+of the C-V curve and averages the step further.
+
+The gate noise is the .noise output at one gate with vtune at mid-rail. At
+tt it equals the 4kTR of the 210 kohm gate resistor (59 nV/rtHz), which
+shows that the res_high_po resistors make their noise in .noise. One gate
+carries half of the tuning gain, about 12 MHz/V on average over the range
+and 30 MHz/V at the steepest point of the tt curve (0.7 to 0.9 V). The two
+gate resistors then add an estimated -123 dBc/Hz at 1 MHz offset at the
+average gain and -115 dBc/Hz at the steepest point, which is a large share
+of the -112 dBc/Hz stretch target. A smaller resistor does not help much,
+because the gate node filters the noise above about 2 MHz. With 100 kohm
+the gate noise at tt is 51 nV/rtHz, and the lowest Q halves to 84.
+
+Limits
+------
+
+Every corner reaches at least 0.6 LSB in each direction from mid-rail. The
+0.8 LSB aim is missed downward at ss_hot (0.67) and upward at ff_cold
+(0.71). The gate bias would have to rise by about 0.1 V at ss_hot and fall
+by about 0.1 V at ff_cold, which needs a temperature coefficient of about
+1.8 mV/K with a supply coefficient of about 0.67. The divider from the pfet
+diode gives 1.1 mV/K with a supply coefficient of 1. The diode alone moves
+by 2.0 mV/K, and a vertical PNP base-emitter voltage tried in its place
+moved by only 1.15 mV/K.
+At ss_hot the inversion step begins above vtune 1.4 V, so the capacitance
+rises again by 0.12 LSB between 1.4 and 1.6 V. The gate bias also follows
+vdd, so supply noise reaches the tank as tuning-voltage noise with a
+weight of about one.

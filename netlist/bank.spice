@@ -1,0 +1,96 @@
+.subckt bank_cell p n code code_b vbias vss
+xtop_p p plate_p sky130_fd_pr__cap_mim_m3_1 w=4 l=3.85
+xtop_n n plate_n sky130_fd_pr__cap_mim_m3_1 w=4 l=3.85
+
+* series switch between the bottom plates
+xswitch plate_p code plate_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3
++ ad=2.32 as=2.32 pd=17.2 ps=17.2
+
+* plates to ground when on
+xdown_p plate_p code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdown_n plate_n code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* plates to the mid bias when off
+xup_p plate_p code_b vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xup_n plate_n code_b vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads, mim bottom plate and routing
+cwire_p plate_p vss 2.5f
+cwire_n plate_n vss 2.5f
+.ends bank_cell
+
+.subckt bank_inverter in out vdd vss
+xpull_up out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpull_down out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bank_inverter
+
+.subckt bank_bias vbias vdd vss
+* the pull-up devices copy this diode's gate-source voltage, so their
+* resistance follows the bias current rather than the threshold
+xdiode vdd vdd vbias vss sky130_fd_pr__nfet_01v8 w=46.2 l=4 nf=110
++ ad=6.7 as=6.7 pd=76 ps=76
+xload vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdecap vbias vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2
++ ad=5.8 as=11.6 pd=40.6 ps=81.2
+.ends bank_bias
+
+.subckt bank p n code0 code1 code2 code3 code4 vdd vss
+xbias vbias vdd vss bank_bias
+
+xinv0 code0 code0_b vdd vss bank_inverter
+xinv1 code1 code1_b vdd vss bank_inverter
+xinv2 code2 code2_b vdd vss bank_inverter
+xinv3 code3 code3_b vdd vss bank_inverter
+xinv4 code4 code4_b vdd vss bank_inverter
+
+* bit 0
+xcell0_0 p n code0 code0_b vbias vss bank_cell
+
+* bit 1
+xcell1_0 p n code1 code1_b vbias vss bank_cell
+xcell1_1 p n code1 code1_b vbias vss bank_cell
+
+* bit 2
+xcell2_0 p n code2 code2_b vbias vss bank_cell
+xcell2_1 p n code2 code2_b vbias vss bank_cell
+xcell2_2 p n code2 code2_b vbias vss bank_cell
+xcell2_3 p n code2 code2_b vbias vss bank_cell
+
+* bit 3
+xcell3_0 p n code3 code3_b vbias vss bank_cell
+xcell3_1 p n code3 code3_b vbias vss bank_cell
+xcell3_2 p n code3 code3_b vbias vss bank_cell
+xcell3_3 p n code3 code3_b vbias vss bank_cell
+xcell3_4 p n code3 code3_b vbias vss bank_cell
+xcell3_5 p n code3 code3_b vbias vss bank_cell
+xcell3_6 p n code3 code3_b vbias vss bank_cell
+xcell3_7 p n code3 code3_b vbias vss bank_cell
+
+* bit 4
+xcell4_0 p n code4 code4_b vbias vss bank_cell
+xcell4_1 p n code4 code4_b vbias vss bank_cell
+xcell4_2 p n code4 code4_b vbias vss bank_cell
+xcell4_3 p n code4 code4_b vbias vss bank_cell
+xcell4_4 p n code4 code4_b vbias vss bank_cell
+xcell4_5 p n code4 code4_b vbias vss bank_cell
+xcell4_6 p n code4 code4_b vbias vss bank_cell
+xcell4_7 p n code4 code4_b vbias vss bank_cell
+xcell4_8 p n code4 code4_b vbias vss bank_cell
+xcell4_9 p n code4 code4_b vbias vss bank_cell
+xcell4_10 p n code4 code4_b vbias vss bank_cell
+xcell4_11 p n code4 code4_b vbias vss bank_cell
+xcell4_12 p n code4 code4_b vbias vss bank_cell
+xcell4_13 p n code4 code4_b vbias vss bank_cell
+xcell4_14 p n code4 code4_b vbias vss bank_cell
+xcell4_15 p n code4 code4_b vbias vss bank_cell
+
+* estimated wire loads, tank bus across the array
+cbus_p p vss 5f
+cbus_n n vss 5f
+.ends bank

@@ -1,0 +1,65 @@
+.subckt varactor p n vtune vdd vss
+xcouple_p p gate_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcouple_n n gate_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* source, drain and n-well on vtune
+* the pfet model gives every instance a fixed body network, so the
+* accumulation loss grows with the width of one instance. each side is
+* split into narrow devices, each drawn with its own well tie.
+xvar_p0 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p1 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p2 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p3 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p4 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p5 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p6 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p7 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_p8 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+xvar_n0 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n1 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n2 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n3 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n4 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n5 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n6 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n7 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+xvar_n8 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
++ ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+xgate_p gate_p gbias vss sky130_fd_pr__res_high_po w=0.35 l=215
+xgate_n gate_n gbias vss sky130_fd_pr__res_high_po w=0.35 l=215
+
+* gate bias, vdd minus 0.64 of the diode voltage, so it rises with
+* temperature like the accumulation threshold
+xdiode sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=46 ps=57.5
+xsense_load sense vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xdivider_top vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=290
+xdivider_bottom gbias sense vss sky130_fd_pr__res_high_po w=0.35 l=165
+xdecap gbias vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
++ ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* estimated wire loads, mim bottom plates and tank routing
+cwire_gate_p gate_p vss 5f
+cwire_gate_n gate_n vss 5f
+cwire_p p vss 3f
+cwire_n n vss 3f
+.ends varactor
