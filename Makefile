@@ -2,6 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vco.toml
 
+include tests/logic.mk
+.DEFAULT_GOAL := all
+
 .PHONY: all sim test check coil cosim signoff clean
 
 all: coil cosim
@@ -11,18 +14,13 @@ coil:
 
 cosim: build/search_cosim.vvp
 
-build/search_cosim.vvp: rtl/search.sv rtl/search_cosim.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ rtl/search.sv rtl/search_cosim.sv
-
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) tank --corner tt
 	$(SIGNOFF) sim $(CONFIG) cover --corner tt
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 
-test: coil cosim
+test: coil cosim logic
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -f tests/logic.mk logic
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

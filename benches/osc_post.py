@@ -26,7 +26,7 @@ def figures(folder, code):
 
     # smallest tank amplitude after enable: the seed left when the loop gain reaches 1
     tank_ends, tank_swings = cycle_amplitudes(time, tank)
-    growing = tank_ends > T_EN
+    growing = np.r_[-np.inf, tank_ends[:-1]] > T_EN
     seed = float(np.min(tank_swings[growing])) / 2
 
     window = time > time[-1] - 10e-9

@@ -27,6 +27,16 @@ Carrier above the small-signal resonance
     centres the worst ends, code 0 at ss_hot and code 31 at ff_cold, 1.5%
     inside their limits.
 
+Slow tail turn-on at ss_cold
+    The osc deck's t90 was 31 to 36 ns at ss_cold against 3.5 to 7.5 ns at
+    the other corners, and the seed left when the loop gain reached 1 was
+    0.05 mV instead of about 1 mV. The supply current took 40 ns to reach its
+    final value. At 1.62 V and -40 C the 1.0 V cascode bias gave the standard
+    pfet of the enable transmission gate about 0.2 V of overdrive, and the
+    nfet none, so the cascode gates charged through several kilohms. The pass
+    devices are now nfet_01v8_lvt and pfet_01v8_lvt, with which the tail
+    reaches 1.8 mA 1 ns after the enable edge at ss_cold.
+
 Tightened tolerances ignored after reset
     The osc deck's second transient, with reltol and vntol tenfold tighter,
     gave results identical to the last digit. ngspice's reset restores the

@@ -16,8 +16,10 @@ xcdec vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * enable: cascode gates follow vcas or sit at vss; the mirror gate stays biased
 xmi1 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtn casg en vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtp casg enb vcas vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* low-threshold pass devices: at ss_cold a 1.0 V vcas leaves a standard pfet
+* with 0.2 V of overdrive, and the gates took 40 ns to charge
+xmtn casg en vcas vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmtp casg enb vcas vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 xmoff casg enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail leg, 20 units: 2.0 mA keeps the code-0 swing near 1.4 V peak differential

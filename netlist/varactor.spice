@@ -6,42 +6,42 @@ xcouple_n n gate_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * the pfet model gives every instance a fixed body network, so the
 * accumulation loss grows with the width of one instance. each side is
 * split into narrow devices, each drawn with its own well tie.
-xvar_p0 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p0 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p1 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p1 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p2 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p2 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p3 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p3 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p4 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p4 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p5 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p5 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p6 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p6 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p7 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p7 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_p8 vtune gate_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_p8 vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-xvar_n0 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n0 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n1 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n1 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n2 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n2 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n3 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n3 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n4 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n4 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n5 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n5 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n6 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n6 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n7 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n7 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
-xvar_n8 vtune gate_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
+xvar_n8 vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.35
 + ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 xgate_p gate_p gbias vss sky130_fd_pr__res_high_po w=0.35 l=215
