@@ -62,7 +62,9 @@ def device_peaks(folder):
         found = {
             "switch_vgate_max_v": max(np.abs(gate - plate_p).max(), np.abs(gate - plate_n).max()),
             "switch_vds_max_v": np.abs(plate_p - plate_n).max(),
-            "varactor_vgate_max_v": max(np.abs(var_p - vtune).max(), np.abs(var_n - vtune).max()),
+            # the well is on vtune and the diffusions on vss
+            "varactor_vgate_max_v": max(np.abs(var_p - vtune).max(), np.abs(var_n - vtune).max(),
+                                        np.abs(var_p).max(), np.abs(var_n).max()),
             "pair_vds_max_v": max((p - tail).max(), (n - tail).max()),
             "pair_vgd_max_v": np.abs(p - n).max(),
         }

@@ -173,3 +173,35 @@ Slow carrier drift hidden by the final average
     test of that case showed. The final frequency is now the mean over the last
     20 ns, and any divided period outside 0.5% of it in the last 100 ns fails the
     bench.
+
+Varactor reach at ss_hot
+------------------------
+
+Upward tuning reach short at ss_hot
+    The bank deck gave an upward reach of 0.455 band steps at the worst code
+    at ss_hot, and the overlap deck 0.350 at codes 0, 1, 30 and 31, against
+    the 0.6 needed. The MIM's cap_high corner makes the bank step about 14 fF
+    there against 11.65 fF at tt, while the MOS capacitance does not follow,
+    and mid-rail (0.81 V) sits on the low-capacitance side of the step at
+    85 C. Most of the shortfall came from the varactor's C-V itself. With
+    source and drain on vtune the channel began to invert above vtune 1.4 V,
+    and the differential capacitance rose again from 24.3 fF at 1.4 V to
+    25.8 fF at 1.6 V, so the fall from mid-rail was only 6.4 fF. The gate
+    swing of about 0.5 V peak reached further into inversion, which is why the
+    large-signal reach was lower still. tt lost reach the same way (0.73 large
+    signal against 0.95 small signal).
+
+Diffusions moved to vss
+    Source and drain of every varactor device were moved from vtune to vss,
+    with the well still on vtune, so the body effect holds the channel out of
+    inversion. Sizes and the gate bias were left as they were. The block C-V
+    now falls monotonically to 1.6 V at every corner, and at ss_hot the
+    differential capacitance at 1.6 V fell from 25.8 to 21.7 fF with mid-rail
+    unchanged (32.1 fF). Reach up and down in the bank deck is 1.02 and 1.04
+    at tt, 0.74 and 1.09 at ss_hot, 0.90 and 0.95 at ss_cold, and 1.41 and
+    0.86 at ff_cold. In the overlap deck it is 0.99 and 0.99, 0.79 and 0.98,
+    0.87 and 0.86, and 1.13 and 0.92 in the same order. The carrier at code 0
+    and mid-rail stays at 2.636 GHz at ss_hot, and code 31 at 2.266 GHz at
+    ff_cold. The lowest varactor Q is 158 (ff_cold, 160 before). The oxide now
+    also carries the gate-to-diffusion voltage, which peaks at 1.79 V at
+    ff_cold.

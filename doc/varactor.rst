@@ -2,11 +2,11 @@ Varactor
 ========
 
 The varactor is a pair of pfet_01v8 MOS capacitors used in accumulation,
-each coupled to its tank node through a series cap_mim_m3_1. Source, drain
-and n-well of every device are tied to vtune, and the gates are biased
-through 210 kohm res_high_po resistors from an internal gate bias (gbias).
-Lowering vtune drives the surface further into accumulation and raises the
-capacitance, so the frequency rises with vtune.
+each coupled to its tank node through a series cap_mim_m3_1. The n-well of
+every device is tied to vtune and its source and drain to vss, and the gates
+are biased through 210 kohm res_high_po resistors from an internal gate bias
+(gbias). Lowering vtune drives the surface further into accumulation and
+raises the capacitance, so the frequency rises with vtune.
 
 Ports
 -----
@@ -40,13 +40,26 @@ gate, with a low-capacitance valley between them.
   sits in the valley, and vtune can lower the capacitance by less than 0.1
   LSB before it rises again below 0.5 V.
 
-AC coupling with the accumulation step is used. The oxide stays below 1.5 V,
-the well and its substrate loss are on vtune instead of the tank, and the
-step is placed by the gate bias. The gate bias must move with temperature,
-because the accumulation step moves by about +1.6 mV/K. It is derived from a
+AC coupling with the accumulation step is used. The gate-to-well voltage
+stays below 1.5 V, the well and its substrate loss are on vtune instead of
+the tank, and the step is placed by the gate bias. The gate bias must move
+with temperature, because the accumulation step moves by about +1.6 mV/K. It is derived from a
 diode-connected pfet from vdd, whose source-gate voltage is Vsg, as
 gbias = vdd - 0.64 Vsg. This gives 1.22 V at tt, 1.11 V at ss_hot, 0.97 V at
 ss_cold and 1.31 V at ff_cold.
+
+Source and drain are tied to vss rather than to the well. The p+
+diffusions then sit 0.2 to 1.6 V below the well, and the body effect keeps
+the channel out of inversion at every gate voltage the swing reaches, so the
+capacitance falls monotonically up to vtune 1.6 V at every corner. With the
+diffusions on vtune, the gate came within reach of the inversion step at
+ss_hot, and the differential capacitance rose again from 24.3 fF at 1.4 V to
+25.8 fF at 1.6 V. The oscillating swing drew still more of the inversion
+capacitance in, and the upward frequency reach at ss_hot fell to 0.46 band
+steps (small signal) and 0.35 (large signal). The gate oxide now also sees
+the gate-to-diffusion voltage, which is the gate voltage itself (see Limits).
+The diffusion junctions add 45 to 85 fF from vtune to vss, so the tuning
+node loads the loop filter with 0.13 to 0.30 pF at tt over the range.
 
 The kit's pfet model attaches a fixed body resistance network to every
 instance, so in accumulation Q falls as the width of one instance grows (Q
@@ -91,39 +104,44 @@ sweep and over 2.2 to 2.7 GHz.
 =======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
 Corner   vtune   0.2    0.4    0.6    0.8        mid    1.0    1.2    1.4    1.6
 =======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
-tt       C (fF)  93.3   91.0   87.3   76.6       68.6   62.0   53.5   48.8   46.5
-ss_hot   C (fF)  95.3   91.4   80.7   65.0       64.3   55.6   50.6   48.6   51.5
-ss_cold  C (fF)  96.3   93.5   87.9   70.4       69.5   57.9   51.4   47.5   46.0
-ff_cold  C (fF)  90.1   88.6   86.5   83.2       73.6   72.8   59.2   51.6   47.1
+tt       C (fF)  93.3   91.0   87.3   76.5       68.5   61.8   53.2   48.1   44.8
+ss_hot   C (fF)  95.3   91.3   80.7   64.8       64.2   55.2   49.6   46.0   43.4
+ss_cold  C (fF)  96.3   93.5   87.9   70.2       69.4   57.6   51.0   46.9   44.1
+ff_cold  C (fF)  90.1   88.6   86.5   83.1       73.5   72.7   59.0   51.3   46.7
 =======  ======  =====  =====  =====  =========  =====  =====  =====  =====  =====
 
 Mid-rail is vdd/2: 0.90 V at tt, 0.81 V at ss_hot and ss_cold, 0.99 V at
 ff_cold.
 
-The reach is counted in bank steps of 11.7 fF differential (23.4 fF per
-side), monotonically from mid-rail.
+The bench counts capacitance changes in LSB of 11.7 fF differential (23.4 fF
+per side), monotonically from mid-rail. Its ``up_from_mid_lsb`` is the rise
+of capacitance towards 0.2 V, which lowers the frequency, and
+``down_from_mid_lsb`` the fall towards 1.6 V, which raises it.
 
-===================================  =======  =======  =======  =======
-Figure                               tt       ss_hot   ss_cold  ff_cold
-===================================  =======  =======  =======  =======
-Differential C at vtune 0.2 V (fF)   46.6     47.6     48.2     45.1
-Differential C at mid-rail (fF)      34.3     32.2     34.8     36.8
-Differential C at vtune 1.6 V (fF)   23.2     25.8     23.0     23.6
-Change over 0.2 to 1.6 V (LSB)       2.00     1.87     2.15     1.84
-Reach up from mid-rail (LSB)         1.05     1.32     1.15     0.71
-Reach down from mid-rail (LSB)       0.95     0.67     1.00     1.13
-Monotonic range (V)                  0.2-1.6  0.2-1.4  0.2-1.6  0.2-1.6
-Lowest Q                             175      199      177      160
-Gate bias (V)                        1.22     1.11     0.97     1.31
-Gate bias current (uA)               5.9      4.8      3.7      7.3
-Peak gate-to-well voltage (V)        1.40     1.31     1.16     1.48
-Gate noise at 1 MHz (nV/rtHz)        57.8     62.4     49.5     50.3
-===================================  =======  =======  =======  =======
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold
+=====================================  =======  =======  =======  =======
+Differential C at vtune 0.2 V (fF)     46.6     47.6     48.2     45.1
+Differential C at mid-rail (fF)        34.3     32.1     34.7     36.7
+Differential C at vtune 1.6 V (fF)     22.4     21.7     22.0     23.4
+Change over 0.2 to 1.6 V (LSB)         2.07     2.22     2.23     1.86
+C rise, mid-rail to 0.2 V (LSB)        1.06     1.33     1.15     0.71
+C fall, mid-rail to 1.6 V (LSB)        1.01     0.89     1.08     1.14
+Monotonic range (V)                    0.2-1.6  0.2-1.6  0.2-1.6  0.2-1.6
+Lowest Q                               166      175      168      158
+Gate bias (V)                          1.22     1.11     0.97     1.31
+Gate bias current (uA)                 5.9      4.8      3.7      7.3
+Peak gate-to-well voltage (V)          1.40     1.31     1.17     1.48
+Peak gate-to-diffusion voltage (V)     1.71     1.62     1.48     1.79
+Gate noise at 1 MHz (nV/rtHz)          57.8     62.4     49.5     50.3
+=====================================  =======  =======  =======  =======
 
-The peak gate-to-well voltage comes from the transient in the same deck,
-with a 0.6 V peak sine per side at 2.7 GHz and vtune at 0.2 and 1.6 V. The
-gate swings about 0.5 V peak, so the large signal spreads over roughly 1 V
-of the C-V curve and averages the step further.
+The peak voltages come from the transient in the same deck, with a 0.6 V
+peak sine per side at 2.7 GHz and vtune at 0.2 and 1.6 V. The diffusions are
+at vss, so the gate-to-diffusion peak is the highest value of
+v(xdut.gate_p), reached at vtune 1.6 V where the low capacitance lets the
+gate swing furthest. The gate swings about 0.5 V peak, so the large signal
+spreads over roughly 1 V of the C-V curve and averages the step further.
 
 The gate noise is the .noise output at one gate with vtune at mid-rail. At
 tt it equals the 4kTR of the 210 kohm gate resistor (59 nV/rtHz), which
@@ -136,18 +154,46 @@ of the -112 dBc/Hz stretch target. A smaller resistor does not help much,
 because the gate node filters the noise above about 2 MHz. With 100 kohm
 the gate noise at tt is 51 nV/rtHz, and the lowest Q halves to 84.
 
+Tuning reach in the tank
+------------------------
+
+The bank step is larger at ss_hot and ss_cold (about 14 fF differential,
+from the MIM's cap_high corner) than at tt (11.65 fF), while the MOS
+capacitance does not follow, so the block figures above overstate the reach
+at the slow corners. The reach is therefore judged in the VCO, in band steps
+of the code concerned, from mid-rail to the end of the 0.2 to 1.6 V range.
+Up means a rise in frequency (vtune towards 1.6 V). The small-signal figures
+are the worst of the 32 codes in the bank testbench, the large-signal ones
+the worst of codes 0, 1, 30 and 31 in the overlap testbench, and the
+carrier frequencies come from the cover testbench at mid-rail.
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold
+=====================================  =======  =======  =======  =======
+Reach up, small signal (steps)         1.02     0.74     0.90     1.41
+Reach down, small signal (steps)       1.04     1.09     0.95     0.86
+Reach up, large signal (steps)         0.99     0.79     0.87     1.13
+Reach down, large signal (steps)       0.99     0.98     0.86     0.92
+Carrier at code 0 (GHz)                2.663    2.636    2.666    2.688
+Carrier at code 31 (GHz)               2.182    2.097    2.109    2.266
+=====================================  =======  =======  =======  =======
+
 Limits
 ------
 
-Every corner reaches at least 0.6 LSB in each direction from mid-rail. The
-0.8 LSB aim is missed downward at ss_hot (0.67) and upward at ff_cold
-(0.71). The gate bias would have to rise by about 0.1 V at ss_hot and fall
-by about 0.1 V at ff_cold, which needs a temperature coefficient of about
-1.8 mV/K with a supply coefficient of about 0.67. The divider from the pfet
-diode gives 1.1 mV/K with a supply coefficient of 1. The diode alone moves
-by 2.0 mV/K, and a vertical PNP base-emitter voltage tried in its place
-moved by only 1.15 mV/K.
-At ss_hot the inversion step begins above vtune 1.4 V, so the capacitance
-rises again by 0.12 LSB between 1.4 and 1.6 V. The gate bias also follows
-vdd, so supply noise reaches the tank as tuning-voltage noise with a
-weight of about one.
+Every corner reaches at least 0.74 band steps in each direction from
+mid-rail, small and large signal. The smallest margins are upward at ss_hot
+(0.74 small signal) and downward at ff_cold and ss_cold (0.86). Mid-rail is
+not centred on the step at every corner, because the gate bias moves by
+1.1 mV/K against about 1.6 mV/K for the accumulation step. Centring it would
+need a gate bias about 0.1 V higher at ss_hot and 0.1 V lower at ff_cold,
+that is a temperature coefficient of about 1.8 mV/K with a supply
+coefficient of about 0.67. The divider from the pfet diode gives 1.1 mV/K
+with a supply coefficient of 1. The diode alone moves by 2.0 mV/K, and a
+vertical PNP base-emitter voltage tried in its place moved by only
+1.15 mV/K.
+
+The gate-to-diffusion voltage peaks at 1.79 V at ff_cold, 0.19 V below the
+1.98 V oxide limit. A larger tank swing or a higher gate bias eats into this
+margin first. The gate bias also follows vdd, so supply noise reaches the
+tank as tuning-voltage noise with a weight of about one.

@@ -2,7 +2,9 @@
 xcouple_p p gate_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcouple_n n gate_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
-* source, drain and n-well on vtune
+* n-well on vtune, source and drain on vss
+* the diffusions sit below the well, so the body effect keeps the
+* channel out of inversion over the whole tuning range.
 * the pfet model gives every instance a fixed body network, so the
 * accumulation loss grows with the width of one instance. each side is
 * split into narrow devices, each drawn with its own well tie.
