@@ -118,7 +118,7 @@ L/(2(1+k)), so the differential inductance from p to n is exactly L. Cs is
 placed between p and n. At p and at n, Cox runs to an internal node that
 connects to vss through Csub in parallel with Rsub.
 
-The centre-tap lead and the crossover resistance are not modelled.
+The centre-tap connection and the crossover resistance are not modelled.
 
 Verification
 ------------

@@ -45,8 +45,9 @@ The tail is a wide-swing cascoded nfet mirror fed by the 100 uA bench
 current. The reference device is a diode with its drain held near an output
 device's drain voltage by its own cascode, so the 1:20 tail leg and the two
 1:15 buffer legs copy it without a channel-length error. The mirror unit is
-8 um long 0.3 um, the cascode unit 8 um long 0.15 um. The tail leg delivers
-2.0 mA down to about 0.3 V on the tail node at tt, ss_hot and ff_cold.
+8 um wide and 0.3 um long, the cascode unit 8 um wide and 0.15 um long. The
+tail leg delivers 1.9 mA with 0.26 V on the tail node at ss_cold (tail_dc
+deck, ``tail_compliance_v``) and 2.0 mA above it.
 
 The cascode gate bias comes from one unit of current mirrored into a
 quarter-width diode through a pfet mirror, with a 3.2 pF MIM to hold it when
@@ -54,9 +55,10 @@ the cascode gates are switched on.
 
 The mirror gate stays biased while en is low. en switches the cascode gates
 between the cascode bias and vss through a transmission gate of
-low-threshold devices and an nfet pull-down. The tail then conducts within
-about 1 ns of the enable edge at every corner, and the oscillator reaches 90%
-of its final amplitude 3 to 6 ns after enable (osc deck).
+low-threshold devices and an nfet pull-down. The tail current is back to 90%
+1.45 ns after the enable edge at ss_cold, the slowest corner for the pass
+devices, and 0.48 ns after it at tt (tail_dc deck, ``tail_on_ns``), and the oscillator reaches 90% of its final amplitude 3.1 to 5.4 ns after
+enable over the corners (osc deck).
 
 The tail current was cut from the 3.0 mA of the first plan to 2.0 mA. The
 bank's Q of 60 to 95 puts the tank's Rp near 1.1 kohm at code 0, and 3 mA

@@ -86,7 +86,7 @@ the model, the layout).
        corner; AC alone misses a large-signal shift.
      - major
      - AC for every code, corrected by the transient-to-AC ratio at two codes.
-       The shift measured here is 1 to 4%, well above the 0.3% the plan
+       The shift measured here is 1 to 4%, well above the 0.3% first
        assumed, so the correction is needed at every code end.
      - Later: the model bench.
    * - R9

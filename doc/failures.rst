@@ -35,7 +35,8 @@ Slow tail turn-on at ss_cold
     pfet of the enable transmission gate about 0.2 V of overdrive, and the
     nfet none, so the cascode gates charged through several kilohms. The pass
     devices are now nfet_01v8_lvt and pfet_01v8_lvt, with which the tail
-    reaches 1.8 mA 1 ns after the enable edge at ss_cold.
+    current is back to 90% 1.45 ns after the enable edge at ss_cold (tail_dc
+    deck).
 
 Tightened tolerances ignored after reset
     The osc deck's second transient, with reltol and vntol tenfold tighter,

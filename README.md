@@ -35,7 +35,31 @@ the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -40 C;
 ff_cold 1.98 V -40 C; res and cap follow the process). The bank's matching
 rows use 20 mismatch samples at tt.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Code 31 at mid-rail (GHz) | at most 2.30 | 2.182 | 2.097 | 2.109 | 2.266 |
+| Code 0 at mid-rail (GHz) | at least 2.60 | 2.663 | 2.636 | 2.666 | 2.688 |
+| Sub-band overlap over 0.2 to 1.6 V (%) | at least 30 | 108 | 84.6 | 87.1 | 129 |
+| Smallest step, 20 mismatch samples (MHz) | at least 0 | 12.36 to 12.42 | | | |
+| Overlap, 20 mismatch samples (%) | at least 30 | 106 to 108 | | | |
+| Start-up, t90 from enable (ns) | at most 50 | 4.20 | 5.36 | 5.35 | 3.12 |
+| Swing at the divider load (V pp differential) | at least 0.6 | 1.68 | 1.47 | 1.59 | 1.82 |
+| Supply current (mA) | at most 10 at tt | 5.41 | | | |
+| Core margin gm Rp/2 (worst of codes 0, 16, 31) | at least 2 | 6.08 | 4.70 | 6.19 | 8.66 |
+| Coil Q at 2.45 GHz | at least 8 | 9.34 | | | |
+| Wrong search decisions (short_window, two targets) | 0 at tt | 0 | | | |
+| Settling after two decisions (us) | at most 1.0 | 0.655 | 0.675 | 0.655 | 0.655 |
+| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 101 | 82.3 | 80.3 | 108 |
+| Reach up from mid-rail, every code (steps) | at least 0.6 | 1.02 | 0.74 | 0.91 | 1.41 |
+| Reach down from mid-rail, every code (steps) | at least 0.6 | 1.04 | 1.09 | 0.95 | 0.86 |
+| Reach up, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.79 | 0.91 | 1.13 |
+| Reach down, oscillating carrier (steps) | at least 0.6 | 1.00 | 0.99 | 0.87 | 0.92 |
+
+The first twelve rows are the specification's; the last five are this
+configuration's own, for the tuning reach a held code needs and for the
+overlap of the carrier itself. The run also holds the t90 shift under
+tenfold tighter tolerances (at most 0.0002 ns against 1 ns) and the carrier's
+shift when the transient step is halved (at most 0.027% against 0.05%).
 
 The calibration, model agreement, logic bench, flow and phase-noise rows are
 not built yet and stand in `signoff/pending` with every other open item.
@@ -44,10 +68,20 @@ The coil is a 400 um square spiral on met5, 20 um wide with 2 um spacing and
 3 turns: L = 5.78 nH differential, Q = 9.34 at 2.45 GHz. That Q is used
 unchanged in every bench. Its derivation is in doc/coil.rst.
 
-Peak device voltages (osc deck, codes 0 and 31 at mid-rail and code 0 at
-vtune 0.2 and 1.6 V): every device stays within 1.98 V except the on bank
-switch at ff_cold, whose gate sits at the 1.98 V supply while its plates
-swing about 8 mV below ground, 1.99 V in all.
+Peak device voltages come from the osc deck in the same run, over codes 0
+and 31 at mid-rail and code 0 at vtune 0.2 and 1.6 V:
+
+| Device, voltage (V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pair, drain to source | 1.43 | 1.39 | 1.44 | 1.44 |
+| pair, gate to drain | 1.43 | 1.38 | 1.44 | 1.43 |
+| bank switch, gate to plate | 1.81 | 1.63 | 1.63 | 1.99 |
+| bank switch, drain to source | 1.03 | 1.02 | 1.07 | 1.01 |
+| varactor, gate to well or diffusion | 1.80 | 1.69 | 1.57 | 1.87 |
+
+Every device stays within 1.98 V except the on bank switch at ff_cold. Its
+gate sits at the 1.98 V supply while its plates swing about 8 mV below
+ground.
 
 ![Start-up](doc/startup.png)
 
