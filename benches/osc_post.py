@@ -32,11 +32,12 @@ def figures(folder, code):
     window = time > time[-1] - 10e-9
     supply_ma = float(np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])) * 1e3
 
-    shift = abs(t90(time, tank, T_EN) - t90(tight_time, tight_tank, T_EN))
+    tank_start = t90(time, tank, T_EN)
+    shift = abs(tank_start - t90(tight_time, tight_tank, T_EN))
 
     return {
         "t90_ns": start * 1e9,
-        "t90_tank_ns": t90(time, tank, T_EN) * 1e9,
+        "t90_tank_ns": tank_start * 1e9,
         "t90_tol_shift_ns": shift * 1e9,
         "seed_mv": seed * 1e3,
         "swing_vpp": swing,
