@@ -114,6 +114,7 @@ echo "gate_noise_1mhz_nv = $&gate_noise"
 alter @vp[sin] = [ 0 0.6 2.7e9 ]
 alter @vn[sin] = [ 0 -0.6 2.7e9 ]
 set oxide = ( )
+set diffusion = ( )
 foreach vt 0.2 1.6
   alter vcontrol dc = $vt
   tran 5p 80n 60n
@@ -122,9 +123,16 @@ foreach vt 0.2 1.6
   meas tran peak_low min gate_well
   let peak = max(abs(peak_high), abs(peak_low))
   set oxide = ( $oxide $&peak )
+  meas tran gate_high max v(xdut.gate_p)
+  set diffusion = ( $diffusion $&gate_high )
 end
 compose oxide_values values $oxide
 let oxide_max = vecmax(oxide_values)
 echo "oxide_max_v = $&oxide_max"
+
+* the diffusions sit at vss, so the gate voltage is the gate-to-diffusion voltage
+compose diffusion_values values $diffusion
+let diffusion_max = vecmax(diffusion_values)
+echo "gate_diffusion_max_v = $&diffusion_max"
 .endc
 .end

@@ -136,8 +136,9 @@ Peak gate-to-diffusion voltage (V)     1.71     1.62     1.48     1.79
 Gate noise at 1 MHz (nV/rtHz)          57.8     62.4     49.5     50.3
 =====================================  =======  =======  =======  =======
 
-The peak voltages come from the transient in the same deck, with a 0.6 V
-peak sine per side at 2.7 GHz and vtune at 0.2 and 1.6 V. The diffusions are
+The peak voltages come from the transient in the same deck
+(``oxide_max_v`` and ``gate_diffusion_max_v``), with a 0.6 V peak sine per
+side at 2.7 GHz and vtune at 0.2 and 1.6 V. The diffusions are
 at vss, so the gate-to-diffusion peak is the highest value of
 v(xdut.gate_p), reached at vtune 1.6 V where the low capacitance lets the
 gate swing furthest. The gate swings about 0.5 V peak, so the large signal
