@@ -1,35 +1,60 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/vco.toml
+VENV := .venv
+
+# the benches' post scripts call python3, so the environment's comes first for signoff too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 include tests/logic.mk
+-include benches/crossings.mk
 .DEFAULT_GOAL := all
 
-.PHONY: all sim test check coil cosim signoff clean
+.PHONY: all env sim test check coil cosim gds signoff clean
 
-all: coil cosim
+all: env coil cosim gds
 
-coil:
+env: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+coil: env
 	$(PYTHON) -m secband_vco.coil --check
 
 cosim: build/search_cosim.vvp
 
-sim: cosim
+gds:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/draw.py
+
+sim: all
 	$(SIGNOFF) sim $(CONFIG) tank --corner tt
 	$(SIGNOFF) sim $(CONFIG) cover --corner tt
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 
-test: coil cosim logic
+test: all logic
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the block configurations are short, so they run beside the core's and their logs are printed after it
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || status=1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+signoff: all
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	start=$$(date +%s); $(SIGNOFF) run $(CONFIG) || status=1; \
+	echo "signoff run $(CONFIG) took $$(( $$(date +%s) - start )) s"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: test signoff
 

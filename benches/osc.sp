@@ -28,14 +28,5 @@ foreach k 0 31
   wrdata osc_{$k}_tight.txt vd
   option reltol=1e-3 vntol=1e-6
 end
-
-* peak device voltages at code 0 and the ends of the tuning range
-alterparam code = 0
-foreach tuning 0.2 1.6
-  alterparam vtune = $tuning
-  reset
-  tran 2p 30n 0 3.5p
-  wrdata devices_0_{$tuning}.txt v(xvco.p) v(xvco.n) v(xvco.tail) v(c4) v(xvco.xbank.xcell4_0.plate_p) v(xvco.xbank.xcell4_0.plate_n) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) v(vtune)
-end
 .endc
 .end

@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from secband_vco import peaks  # noqa: E402
 from secband_vco.measure import cycle_amplitudes, read_vectors, t90  # noqa: E402
 
 T_EN = 2e-9
 CODES = (0, 31)
-TUNING_ENDS = ("0.2", "1.6")
 
 
 def figures(folder, code):
@@ -48,30 +48,13 @@ def figures(folder, code):
 
 
 def device_peaks(folder):
-    """Worst voltage across each device kind, over every run of the deck."""
-    peaks = {"switch_vgate_max_v": 0.0, "switch_vds_max_v": 0.0, "varactor_vgate_max_v": 0.0,
-             "pair_vds_max_v": 0.0, "pair_vgd_max_v": 0.0}
-    runs = [(f"osc_{code}.txt", f"devices_{code}_mid.txt") for code in CODES]
-    runs += [(None, f"devices_0_{tuning}.txt") for tuning in TUNING_ENDS]
-    for tank_file, device_file in runs:
-        if tank_file:
-            _, (_, _, _, p, n, tail) = read_vectors(folder / tank_file, count=6)
-            _, (gate, plate_p, plate_n, var_p, var_n, vtune) = read_vectors(folder / device_file, count=6)
-        else:
-            _, (p, n, tail, gate, plate_p, plate_n, var_p, var_n, vtune) = read_vectors(
-                folder / device_file, count=9)
-        found = {
-            "switch_vgate_max_v": max(np.abs(gate - plate_p).max(), np.abs(gate - plate_n).max()),
-            "switch_vds_max_v": np.abs(plate_p - plate_n).max(),
-            # the well is on vtune and the diffusions on vss
-            "varactor_vgate_max_v": max(np.abs(var_p - vtune).max(), np.abs(var_n - vtune).max(),
-                                        np.abs(var_p).max(), np.abs(var_n).max()),
-            "pair_vds_max_v": max((p - tail).max(), (n - tail).max()),
-            "pair_vgd_max_v": np.abs(p - n).max(),
-        }
-        for name, value in found.items():
-            peaks[name] = max(peaks[name], float(value))
-    return peaks
+    """Worst voltage across each device kind over the deck's runs at mid-rail."""
+    runs = []
+    for code in CODES:
+        _, (_, _, _, p, n, tail) = read_vectors(folder / f"osc_{code}.txt", count=6)
+        _, (gate, plate_p, plate_n, var_p, var_n, vtune) = read_vectors(folder / f"devices_{code}_mid.txt", count=6)
+        runs.append(peaks.device_peaks(p, n, tail, gate, plate_p, plate_n, var_p, var_n, vtune))
+    return peaks.worst(runs)
 
 
 def main():
@@ -86,10 +69,10 @@ def main():
     for name, pick in worst.items():
         print(f"{name} = {pick(values[name] for values in results.values()):.4f}")
 
-    peaks = device_peaks(folder)
-    for name, value in peaks.items():
+    worst_peaks = device_peaks(folder)
+    for name, value in worst_peaks.items():
         print(f"{name} = {value:.4f}")
-    print(f"device_peak_v = {max(peaks.values()):.4f}")
+    print(f"device_peak_v = {max(worst_peaks.values()):.4f}")
 
 
 if __name__ == "__main__":

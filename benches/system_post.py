@@ -112,13 +112,15 @@ def settle_time(fdiv_rises, start, stop):
     if len(rises) < 3 or rises[-1] - rises[0] < 2 * QUIET_SPAN_S:
         raise BenchError("too few carrier cycles after the final code to judge settling")
     final = mean_frequency(rises, rises[-1] - FINAL_SPAN_S, rises[-1])
+    before = mean_frequency(rises, rises[-1] - 2 * FINAL_SPAN_S, rises[-1] - FINAL_SPAN_S)
+    drift = abs(final - before) / final
     settled = start
     for first, second in zip(rises, rises[1:]):
         if abs(DIVIDE / (second - first) / final - 1.0) > SETTLE_TOLERANCE:
             settled = second
     if settled > rises[-1] - QUIET_SPAN_S:
         raise BenchError(f"the carrier is still moving in the last {QUIET_SPAN_S * 1e9:.0f} ns before {stop * 1e9:.2f} ns")
-    return settled, final
+    return settled, final, drift
 
 
 def analyse_period(signals, fdiv_rises, enable, disable):
@@ -161,12 +163,13 @@ def analyse_period(signals, fdiv_rises, enable, disable):
     if value_at(signals["done_d"], strobes[-1]) != "1":
         raise BenchError(f"done did not rise with the final code after en at {enable * 1e9:.2f} ns")
 
-    settled, final = settle_time(fdiv_rises, changes[-1], disable)
+    settled, final, drift = settle_time(fdiv_rises, changes[-1], disable)
     return {
         "decisions": decisions,
         "cycles": cycles,
         "final_code": bus_at(signals, CODE_BITS, changes[-1]),
         "final_frequency": final,
+        "final_drift": drift,
         "settle": settled - enable,
     }
 
@@ -196,6 +199,7 @@ def figures(periods):
     lines = [
         f"wrong_decisions = {sum(decision['wrong'] for decision in decisions)}",
         f"settle_us = {max(period['settle'] for period in periods) * 1e6:.4f}",
+        f"final_drift_pct = {max(period['final_drift'] for period in periods) * 100:.4f}",
     ]
     for index, decision in enumerate(decisions, 1):
         lines.append(f"margin_counts_{index} = {decision['margin']}")
@@ -204,6 +208,7 @@ def figures(periods):
         lines.append(f"code_change_cycle_{index} = {cycle}")
     for index, period in enumerate(periods, 1):
         lines.append(f"final_code_{index} = {period['final_code']}")
+        lines.append(f"final_ghz_{index} = {period['final_frequency'] / 1e9:.5f}")
     return lines
 
 

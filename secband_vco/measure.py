@@ -132,12 +132,24 @@ def crossings(time, signal, level=0.0, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency_of(time, signal, level=0.0, cycles=20):
-    """Frequency from the mean period of the last `cycles` whole cycles."""
+def frequency_of(time, signal, level=0.0, cycles=20, until=None):
+    """Frequency from the mean period of the last `cycles` whole cycles (before `until`)."""
     edges = crossings(time, signal, level, rising=True)
+    if until is not None:
+        edges = edges[edges <= until]
     if len(edges) < cycles + 1:
         raise ValueError(f"{len(edges) - 1 if len(edges) else 0} whole cycles, {cycles} needed")
     return cycles / (edges[-1] - edges[-1 - cycles])
+
+
+def drift_of(time, signal, level=0.0, cycles=20):
+    """Relative change between the last two windows of `cycles` cycles, last against the one before."""
+    edges = crossings(time, signal, level, rising=True)
+    if len(edges) < 2 * cycles + 1:
+        raise ValueError(f"{len(edges) - 1 if len(edges) else 0} whole cycles, {2 * cycles} needed for a drift")
+    last = cycles / (edges[-1] - edges[-1 - cycles])
+    before = cycles / (edges[-1 - cycles] - edges[-1 - 2 * cycles])
+    return float((last - before) / last)
 
 
 def cycle_amplitudes(time, signal, level=0.0):
@@ -162,18 +174,31 @@ def cycle_amplitudes(time, signal, level=0.0):
 
 
 def t90(time, signal, start, level=0.0, fraction=0.9, final_cycles=5):
-    """Delay after `start` until the cycle amplitude reaches 90% of the final one.
+    """Delay after `start` until the cycle envelope reaches 90% of its final value.
 
-    The final amplitude is the mean of the last `final_cycles` cycles.
+    Each cycle's peak-to-peak amplitude is placed at the middle of its
+    cycle, and the crossing is interpolated between the two cycles either
+    side of it, so the figure moves continuously rather than in whole
+    periods. The final amplitude is the mean of the last `final_cycles`.
     """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     ends, amplitudes = cycle_amplitudes(time, signal, level)
-    after = ends > start
-    ends, amplitudes = ends[after], amplitudes[after]
+    edges = crossings(time, signal, level, rising=True)
+    centres = (edges[:-1] + edges[1:]) / 2
+    after = centres > start
+    centres, amplitudes = centres[after], amplitudes[after]
     if len(amplitudes) < final_cycles + 1:
         raise ValueError(f"{len(amplitudes)} cycles after {start:.6g} s, more than "
                          f"{final_cycles} needed")
     final = amplitudes[-final_cycles:].mean()
-    reached = np.flatnonzero(amplitudes >= fraction * final)
+    threshold = fraction * final
+    reached = np.flatnonzero(amplitudes >= threshold)
     if final <= 0 or len(reached) == 0:
         raise ValueError("the waveform has no settled amplitude")
-    return float(ends[reached[0]] - start)
+    index = reached[0]
+    if index == 0:
+        return float(centres[0] - start)
+    below, above = amplitudes[index - 1], amplitudes[index]
+    share = (threshold - below) / (above - below)
+    return float(centres[index - 1] + share * (centres[index] - centres[index - 1]) - start)

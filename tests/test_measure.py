@@ -182,15 +182,30 @@ def test_cycle_amplitude_is_peak_to_peak():
     assert np.all(np.diff(ends) > 0)
 
 
-def test_t90_of_an_exponential_envelope():
-    # envelope 1 - exp(-t/tau) from the start: 90% at tau ln 10, read at the
-    # end of the cycle that reaches it, so up to one period late
-    frequency, tau, start = 2.5e9, 5e-9, 4e-9
+@pytest.mark.parametrize("start", [4e-9, 4.13e-9, 4.29e-9])
+def test_t90_of_an_exponential_envelope(start):
+    # envelope 1 - exp(-t/tau) from the start reaches 90% at tau ln 10, which
+    # falls between cycle centres; a reading taken at whole cycles would be
+    # up to one period (0.4 ns) off
+    frequency, tau = 2.5e9, 5e-9
     time = np.linspace(0, 80e-9, 80 * 2500 + 1)
     since = np.clip(time - start, 0, None)
     signal = (1 - np.exp(-since / tau)) * np.sin(2 * math.pi * frequency * since)
     delay = measure.t90(time, signal, start=start)
-    assert tau * math.log(10) <= delay <= tau * math.log(10) + 1.5 / frequency
+    assert delay == pytest.approx(tau * math.log(10), abs=0.01e-9)
+
+
+def test_t90_follows_a_shift_under_one_cycle():
+    frequency, tau = 2.5e9, 5e-9
+    time = np.linspace(0, 80e-9, 80 * 2500 + 1)
+
+    def delay(tau_value):
+        signal = (1 - np.exp(-time / tau_value)) * np.sin(2 * math.pi * frequency * time)
+        return measure.t90(time, signal, start=0.0)
+
+    # 2% longer tau moves t90 by 0.23 ns, under the 0.4 ns period
+    shift = delay(tau * 1.02) - delay(tau)
+    assert shift == pytest.approx(0.02 * tau * math.log(10), rel=0.1)
 
 
 def test_t90_counts_from_the_start():
@@ -209,3 +224,49 @@ def test_t90_counts_from_the_start():
 def test_garbled_waveform_fails(time, signal, message):
     with pytest.raises(ValueError, match=message):
         measure.crossings(time, signal)
+
+
+def chirp(start_hz, stop_hz, tau, length=120e-9, points_per_ns=2000):
+    """A carrier whose frequency settles from start_hz to stop_hz with time constant tau."""
+    time = np.linspace(0, length, int(length * 1e9 * points_per_ns) + 1)
+    frequency = stop_hz + (start_hz - stop_hz) * np.exp(-time / tau)
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+    return time, np.sin(phase), frequency
+
+
+def test_drift_of_a_settling_carrier():
+    time, signal, frequency = chirp(2.64e9, 2.66e9, 35e-9)
+    edges = measure.crossings(time, signal)
+    last = 20 / (edges[-1] - edges[-21])
+    before = 20 / (edges[-21] - edges[-41])
+    assert measure.drift_of(time, signal) == pytest.approx((last - before) / last, rel=1e-9)
+    # about 0.0065% between the last two 7.5 ns windows at 120 ns, rising
+    expected = (2.66e9 - 2.64e9) / 2.66e9 * math.exp(-112.5e-9 / 35e-9) * 7.5e-9 / 35e-9
+    assert measure.drift_of(time, signal) == pytest.approx(expected, rel=0.2)
+
+
+def test_drift_sign_follows_the_direction():
+    _, rising, _ = chirp(2.64e9, 2.66e9, 35e-9)
+    time, falling, _ = chirp(2.68e9, 2.66e9, 35e-9)
+    assert measure.drift_of(time, rising) > 0 > measure.drift_of(time, falling)
+
+
+def test_steady_carrier_has_no_drift():
+    time, signal = sine(frequency=2.45e9, cycles=60)
+    assert abs(measure.drift_of(time, signal)) < 1e-6
+
+
+def test_frequency_until_a_time():
+    time, signal, _ = chirp(2.3e9, 2.6e9, 20e-9)
+    early = measure.frequency_of(time, signal, until=45e-9)
+    late = measure.frequency_of(time, signal)
+    assert 2.3e9 < early < late < 2.6e9
+    # the window before 45 ns averages the settling curve over about 8 ns
+    expected = 2.6e9 - 0.3e9 * math.exp(-41e-9 / 20e-9)
+    assert early == pytest.approx(expected, rel=2e-3)
+
+
+def test_drift_needs_two_windows():
+    time, signal = sine(frequency=2.45e9, cycles=30)
+    with pytest.raises(ValueError, match="drift"):
+        measure.drift_of(time, signal)

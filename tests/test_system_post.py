@@ -180,3 +180,33 @@ def test_unknown_count_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(system_post.BenchError, match="unknown"):
         system_post.analyse(path)
+
+
+def one_period(tmp_path, tau):
+    events, info = search_period(2, 36, None, tau=tau)
+    path = tmp_path / "system.vcd"
+    write_vcd(path, events, 34 * TREF)
+    return path, info
+
+
+def test_final_drift_of_a_settled_and_a_slow_carrier(tmp_path):
+    path, _ = one_period(tmp_path, 0.0)
+    settled = as_dict(system_post.figures(system_post.analyse(path)))
+    assert settled["final_drift_pct"] < 1e-3
+    assert settled["final_ghz_1"] == pytest.approx(carrier_hz(0) / 1e9, rel=1e-4)
+
+    # a 100 ns settling leaves about 0.2% at the end, which still passes the
+    # settle check; the two 20 ns windows before the end differ by about 0.04%
+    tau = 100e-9
+    path, (change, _, _) = one_period(tmp_path, tau)
+    slow = as_dict(system_post.figures(system_post.analyse(path)))
+    rises = system_post.edges(system_post.read_vcd(path)[0]["fdiv"], "1")
+    last = rises[-1] - change
+    step = (carrier_hz(8) - carrier_hz(0)) / carrier_hz(0)
+    span = system_post.FINAL_SPAN_S
+
+    def mean_excess(start, stop):
+        return step * tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+
+    expected = (mean_excess(last - 2 * span, last - span) - mean_excess(last - span, last)) * 100
+    assert slow["final_drift_pct"] == pytest.approx(abs(expected), rel=0.25)
