@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from secband_vco.measure import drift_of, frequency_of, read_vectors  # noqa: E402
 
 # the halved-step runs stop here, so both runs are compared on the same window
-HALF_STEP_UNTIL = 45e-9
+HALF_STEP_UNTIL = 30e-9
 
 
 def main():

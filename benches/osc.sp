@@ -9,13 +9,15 @@ osc: start-up, swing, supply current and peak device voltages from enable
 .param cdiff={code > 15 ? 1.01p : 0.65p}
 iimb xvco.n xvco.p pulse(0 {1m*cdiff/10p} {t_en} 1p 1p 9p 1)
 
+.option klu
+
 .control
 set wr_singlescale
 save xvco.p xvco.n outp outn xvco.tail vdd#branch c4 xvco.xbank.xcell4_0.plate_p xvco.xbank.xcell4_0.plate_n xvco.xvaractor.gate_p xvco.xvaractor.gate_n vtune
 foreach k 0 31
   alterparam code = $k
   reset
-  tran 2p 72n 0 3.5p
+  tran 2p 45n 0 3.5p
   let vd = v(xvco.p)-v(xvco.n)
   let vo = v(outp)-v(outn)
   let isup = -i(vdd)
@@ -23,7 +25,7 @@ foreach k 0 31
   wrdata devices_{$k}_mid.txt v(c4) v(xvco.xbank.xcell4_0.plate_p) v(xvco.xbank.xcell4_0.plate_n) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) v(vtune)
   reset
   option reltol=1e-4 vntol=1e-7
-  tran 2p 72n 0 3.5p
+  tran 2p 45n 0 3.5p
   let vd = v(xvco.p)-v(xvco.n)
   wrdata osc_{$k}_tight.txt vd
   option reltol=1e-3 vntol=1e-6

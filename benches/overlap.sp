@@ -9,6 +9,8 @@ iimb xvco.n xvco.p pulse(0 100u {t_en} 1p 1p 9p 1)
 * small-signal overlap of the bank deck can read high.
 * codes 0 and 1 run to 120 ns while their off plates pump up, 30 and 31 to 45 ns.
 * the code-0 runs also give the device peaks with the plates pumped, at every tuning
+.option klu
+
 .control
 set wr_singlescale
 save xvco.p xvco.n vdd xvco.tail c4 xvco.xbank.xcell4_0.plate_p xvco.xbank.xcell4_0.plate_n xvco.xvaractor.gate_p xvco.xvaractor.gate_n vtune

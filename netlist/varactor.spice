@@ -56,12 +56,7 @@ xdiode sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
 xsense_load sense vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 xdivider_top vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=290
 xdivider_bottom gbias sense vss sky130_fd_pr__res_high_po w=0.35 l=165
-xdecap gbias vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
+xdecap vss gbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
 + ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* estimated wire loads, mim bottom plates and tank routing
-cwire_gate_p gate_p vss 5f
-cwire_gate_n gate_n vss 5f
-cwire_p p vss 3f
-cwire_n n vss 3f
 .ends varactor
