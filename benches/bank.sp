@@ -21,7 +21,7 @@ foreach index 1 2 3
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     alterparam code = $k
     reset
-    ac lin 401 1.6e9 3.6e9
+    ac lin 321 1.8e9 3.4e9
     let y = 1/(v(xvco.p)-v(xvco.n))
     wrdata $file y
     set appendwrite

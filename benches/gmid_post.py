@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from secband_vco.measure import read_vectors  # noqa: E402
 
 WIDTH_UM = 4.0
-DENSITIES = {"pair": 1.0e-3 / 320, "buffer": 1.5e-3 / 24}
+DENSITIES = {"pair": 1.0e-3 / 160, "buffer": 1.5e-3 / 24}
 
 
 def main():

@@ -8,6 +8,8 @@ REFCLK_HZ = 32e6
 DIVIDE = 16
 SETTLE_TOLERANCE = 0.005
 FINAL_SPAN_S = 20e-9
+# the divided edges fall on time steps of 7.5 ps, so a drift needs long windows
+DRIFT_SPAN_S = 100e-9
 QUIET_SPAN_S = 100e-9
 
 CODE_BITS = [f"c{k}_d" for k in range(4, -1, -1)]
@@ -109,11 +111,12 @@ def mean_frequency(fdiv_rises, start, stop):
 def settle_time(fdiv_rises, start, stop):
     """Time from which every fdiv period stays within tolerance of the final frequency."""
     rises = [t for t in fdiv_rises if start <= t <= stop]
-    if len(rises) < 3 or rises[-1] - rises[0] < 2 * QUIET_SPAN_S:
+    if len(rises) < 3 or rises[-1] - rises[0] < max(2 * QUIET_SPAN_S, 2 * DRIFT_SPAN_S):
         raise BenchError("too few carrier cycles after the final code to judge settling")
     final = mean_frequency(rises, rises[-1] - FINAL_SPAN_S, rises[-1])
-    before = mean_frequency(rises, rises[-1] - 2 * FINAL_SPAN_S, rises[-1] - FINAL_SPAN_S)
-    drift = abs(final - before) / final
+    last = mean_frequency(rises, rises[-1] - DRIFT_SPAN_S, rises[-1])
+    before = mean_frequency(rises, rises[-1] - 2 * DRIFT_SPAN_S, rises[-1] - DRIFT_SPAN_S)
+    drift = abs(last - before) / last
     settled = start
     for first, second in zip(rises, rises[1:]):
         if abs(DIVIDE / (second - first) / final - 1.0) > SETTLE_TOLERANCE:

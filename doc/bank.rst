@@ -49,11 +49,19 @@ diode restores it. The diode width and the bias current were doubled for
 this case.
 
 Under a large tank swing the pull-ups conduct more when the plate is below
-vbias than above it, so the off plates settle above vbias. At the code-0
-swing of 0.6 V peak per side the mean plate voltage is 1.16 V at tt and
-1.29 V at ff_cold, and the lowest plate voltage stays at 0.54 V or above at
-every corner. The shift reduces the off capacitance slightly and is included in
-the device voltages below.
+vbias than above it, so the off plates are pumped above vbias, with a time
+constant of 35 to 50 ns. In the oscillating core at code 0 (cover deck of
+the sign-off run ``signoff run signoff/vco.toml`` of 2026-12-23, extracted
+core) the mean off plate voltage after 150 ns is 1.29 V at tt, 1.15 V at
+ss_hot, 1.16 V at ss_cold and 1.42 V at ff_cold (``off_plate_mean_v``),
+against a rest bias of 0.80 to 1.06 V. The device peaks of that deck are
+taken with the plates pumped, and the off switch's gate-to-plate peak is
+1.73 to 1.98 V over the corners. The pumping lowers the off capacitance,
+so a frequency read before it settles is low, and every transient that
+judges a code-0 or code-1 frequency runs for 150 ns. With the unit driven
+alone by a 0.6 V peak sine per side the mean plate voltage is 1.16 V at tt
+and 1.29 V at ff_cold, and the lowest plate voltage stays at 0.54 V or above
+at every corner.
 
 Sizes
 -----
@@ -68,26 +76,30 @@ Switch                          w=12 l=0.15 nf=3            on-state Q above 60 
                                                             equal drain and source areas
 Pull-down, each plate           w=0.42 l=0.15               plates reach ground within 1 ns
 Pull-up, each plate             w=0.42 l=4                  about 0.2 Mohm at tt, recharge below 20 ns
-Bias diode                      w=46.2 l=4 nf=110           pull-up ratio 1:110, sources the bit-4 step
+Bias diode                      w=46.2 l=4 nf=11            pull-up width ratio 1:110, sources the
+                                                            bit-4 step
 Bias load                       res_high_po w=0.35 l=30     23 to 40 uA over the corners
-vbias decoupling                nfet w=40 l=20 nf=2         about 1.7 pF at vbias
 Code inverters                  p w=0.84, n w=0.42, l=0.15  drive the pull-up gates only
 ==============================  ==========================  ==========================================
 
-Estimated wire loads are placed as plain capacitors and must be removed once
-the bank is drawn and extracted: 2.5 fF from every bottom plate to vss (MIM
-bottom plate and plate wiring) and 5 fF from each of p and n to vss (tank
-bus across the array).
+The schematic first had the diode as 110 fingers of 0.42 um. It is
+now 11 fingers of 4.2 um with the same total width and length, which the
+extraction simulates as 11 devices. On the schematic vbias rises by 3 to 7 mV
+over the corners, and the bit-4 time constant at ss_hot falls from 19.5 to
+19.0 ns with the estimated wire loads in place.
 
-The netlist contains 230 kit devices (62 cap_mim_m3_1, 162 nfet_01v8, 5
-pfet_01v8 and one res_high_po), 64 estimated wire-load capacitors and 77
-nets.
+The netlist contains 229 kit devices (62 cap_mim_m3_1, 161 nfet_01v8, 5
+pfet_01v8 and one res_high_po) and 77 nets. It carries no estimated wire
+loads, since the bank is drawn and its extraction carries them.
 
 Results
 -------
 
 All figures below are from the schematic, simulated by
-``benches/bank_unit.sp`` at the corner named in each column. Capacitance
+``benches/bank_unit.sp`` at the corner named in each column, before the bank
+was drawn. That schematic still carried estimated wire loads (2.5 fF from
+every bottom plate and 5 fF from each of p and n to vss) and the 110-finger
+diode. The extracted figures are in the Layout section. Capacitance
 and Q are taken from the differential admittance Y between p and n with
 both nodes biased at vdd: C = Im(Y)/w and Q = Im(Y)/Re(Y). Capacitance is
 read at 2.45 GHz, and Q is the lowest over 2.2 to 2.7 GHz.
@@ -137,8 +149,8 @@ Plate discharge when turned on (ns)    0.46     0.74     0.57     0.31
 Every time constant is below 20 ns. Bit 4 at ss_hot is the closest case,
 at 19.5 ns. It is set by the recovery of vbias rather than by the
 pull-ups, because fewer diode fingers shorten the one-cell time constant
-but leave it unchanged, and neither the MOS decoupling nor an added 1.8 pF
-MIM on vbias shortens it.
+but leave it unchanged, and an added 1.8 pF MIM on vbias does not shorten
+it.
 
 Device voltages
 ---------------
@@ -166,6 +178,161 @@ which gives 1.986 V at ff_cold, 6 mV above 1.98 V. The code inverters see
 no more than the supply. The MIM top plates reach vdd plus 0.6 V (2.58 V at
 ff_cold) against a grounded bottom plate. That is a MIM voltage, not a
 transistor limit, and it is not checked here against the kit's MIM rating.
+
+Layout
+------
+
+The bank is drawn by ``layout/bank.py`` as the cell ``bank``, 75.8 x 95.0 um
+(7196 um^2). The 31 unit cells and one unused slot form an array of 4
+columns by 8 rows, with a ring of dummy plates around it. Below the array
+lie twelve met1 header lines and the periphery: the bias diode, the five
+code inverters and the load resistor.
+
+A unit cell is 10.4 x 5.6 um. MIM p sits on the left and MIM n on the
+right, 1.8 um apart, and the switch is centred under the gap. Each bottom
+plate has its pull-up, pull-down and substrate tap underneath, and reaches
+its switch strips through a via2 tab beside the gap and a met2 bar. The
+right half of the cell is the left half turned by 180 degrees, so the two
+bottom plates carry the same wiring. The pull-ups are drawn upright (gate
+length along the column) to fit under the MIM.
+
+Control lines run in channels of twelve met2 wires (vss, vbias, and the
+code and inverted code of every bit) between the cell columns and at both
+ends of the array. A cell takes its bit's lines from the channel on its
+left for the devices of plate p and from the channel on its right for
+those of plate n. Every channel line ends on its header line.
+
+Matching
+~~~~~~~~
+
+Every bit of two or more cells has its centroid at the centre of the
+array. Bit 0 and the unused slot take two of the four central positions,
+point images of each other.
+
+=====  ======  ======  ======  ======
+Row    col 0   col 1   col 2   col 3
+=====  ======  ======  ======  ======
+7      3       4       3       4
+6      4       3       4       3
+5      2       4       1       4
+4      4       0       4       2
+3      2       4       unused  4
+2      4       1       4       2
+1      3       4       3       4
+0      4       3       4       3
+=====  ======  ======  ======  ======
+
+The dummy ring (one row above, one below, and one column at each side) and
+the unused slot have met3 and met4 plates of the MIM's size and via3
+pattern but no capm, so they extract as wiring and add no device. The
+ring's plates are tied to vss through the nearest channel. The unused
+slot's plates are joined to the tank buses, as its neighbours' are. No
+dummy carries a transistor.
+
+Tank buses
+~~~~~~~~~~
+
+The top plates of a column are joined by 1 um met4 links across the row
+gaps. From the top row, a met5 riser takes each p column sideways over its
+channel and up to the p trunk above the array, so that it crosses no dummy
+plate. The n bus is the p bus turned by 180 degrees about the centre of the
+array, with its trunk below the array. The ports p and n are labelled on
+the trunks in met5. Every control line passes under both trunks.
+
+The first drawing ran a 3 um met5 strip over every column from end to end.
+It put 18.1 fF between p and n and 20.9 fF from each of them to vss, and
+the code-0 capacitance at tt was 222.3 fF. The links and risers brought
+these to the figures below.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The extraction holds 303 devices (62 cap_mim_m3_1, 233 nfet_01v8 fingers,
+5 pfet_01v8 and three res_high_po_0p35 segments) and 1110 capacitors. The
+tank nets carry the following wiring capacitance.
+
+======================================================  =======  =======
+Coupling (fF)                                           p        n
+======================================================  =======  =======
+To ground (vss, vdd, vbias and the code lines)          21.2     21.7
+Between p and n                                         7.6      7.6
+To the bottom plates (1.67 fF per plate)                51.7     51.7
+======================================================  =======  =======
+
+Each bottom plate has 2.1 fF to ground (2.0 to 2.4 fF over the array), 2.4
+fF to the other bottom plate of its cell and about 0.3 fF to each plate of
+the neighbouring cells. The coupling between the two plates of a cell comes
+from the interleaved source and drain strips of the switch, on li and met1
+along the whole 12 um of gate width. It sits in parallel with the off
+switch, and it is the main difference from the schematic. A lumped model
+of the schematic with these capacitors added gives 209.8 fF at code 0 (tt,
+against 207.1 fF extracted). In that model the plate-to-plate coupling
+adds 35 fF at code 0 and lowers the LSB step from 12.4 to 11.3 fF, and the
+tank buses add 18 fF.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The figures below come from the extracted layout in the run ``signoff run
+signoff/bank.toml -j 2`` of 2026-12-23, by ``benches/bank_unit.sp``. The
+schematic figures of the Results, Plate recharge and Device voltages
+sections are given in parentheses. Extraction is capacitance only, so the
+resistance of the buses and strips is not in Q.
+
+=====================================  =============  =============  =============  =============
+Figure                                 tt             ss_hot         ss_cold        ff_cold
+=====================================  =============  =============  =============  =============
+Code 0 differential C (fF)             207.1 (155.9)  221.1 (168.1)  223.2 (170.4)  193.5 (144.2)
+Code 1 differential C (fF)             218.5 (167.5)  234.9 (182.2)  236.9 (184.3)  202.8 (153.7)
+Code 16 differential C (fF)            390.0 (342.1)  441.1 (392.3)  442.3 (393.6)  343.3 (296.4)
+Code 31 differential C (fF)            558.4 (516.7)  644.1 (602.5)  644.5 (602.8)  480.8 (439.2)
+LSB step, code 1 minus code 0 (fF)     11.43 (11.64)  13.76 (14.01)  13.70 (13.95)  9.36 (9.52)
+Mean step, (code 31 - code 0)/31 (fF)  11.33 (11.64)  13.64 (14.01)  13.59 (13.95)  9.27 (9.52)
+Q, code 0                              110.1 (69.8)   148.1 (95.4)   122.2 (77.4)   77.8 (47.7)
+Q, code 1                              104.6 (70.2)   117.3 (84.4)   111.2 (75.7)   79.9 (50.7)
+Q, code 16                             62.5 (63.4)    40.4 (42.5)    54.9 (56.3)    92.8 (86.2)
+Q, code 31                             54.7 (60.7)    33.1 (37.0)    47.0 (52.0)    97.6 (106.5)
+vbias at rest (V)                      0.936 (0.929)  0.806 (0.798)  0.757 (0.748)  1.065 (1.057)
+Mid-bias supply current (uA)           28.6 (30.1)    21.7 (22.8)    21.6 (22.7)    37.8 (40.0)
+Bit 0 off, time constant (ns)          9.5 (8.9)      15.4 (14.7)    11.6 (10.8)    5.2 (4.8)
+Bit 0 off, 90% settling (ns)           19.9 (17.1)    32.1 (28.6)    24.7 (20.5)    11.2 (9.1)
+Bit 4 off, time constant (ns)          11.9 (11.7)    19.8 (19.5)    13.9 (13.9)    6.4 (6.3)
+Bit 4 off, 90% settling (ns)           26.6 (24.0)    43.2 (39.6)    33.4 (29.4)    15.7 (13.6)
+Lowest vbias after bit 4 is off (V)    0.769 (0.730)  0.660 (0.626)  0.629 (0.586)  0.888 (0.844)
+Plate discharge when turned on (ns)    0.60 (0.46)    0.93 (0.74)    0.75 (0.57)    0.43 (0.31)
+Off plate, highest (V)                 1.57 (1.61)    1.44 (1.48)    1.44 (1.48)    1.68 (1.73)
+Off plate, lowest (V)                  0.74 (0.71)    0.56 (0.54)    0.57 (0.54)    0.90 (0.87)
+Off switch, drain to source (V)        0.81 (0.89)    0.84 (0.91)    0.84 (0.91)    0.78 (0.86)
+Pull-up, gate to plate (V)             1.06 (1.09)    1.06 (1.08)    1.05 (1.08)    1.08 (1.11)
+Pull-up, drain to source (V)           0.63 (0.69)    0.63 (0.69)    0.68 (0.73)    0.62 (0.68)
+On switch, gate to plate (V)           1.811 (1.811)  1.639 (1.638)  1.633 (1.633)  1.986 (1.986)
+=====================================  =============  =============  =============  =============
+
+The drawn bank adds about 50 fF at code 0 and about 42 fF at code 31 over
+the schematic with its estimated wire loads, and its LSB step is 1.7 to
+1.8% smaller. The schematic without any wire loads gives 133.0 fF at code 0
+at tt. The lowest Q is 33.1 (code 31 at 2.7 GHz, ss_hot), 11% below the
+schematic. The lumped model above, whose added capacitors all go to vss,
+gives 59.4 at code 31 at tt against 54.7 extracted. The extraction also
+couples the tank nets and plates to the code lines and to vbias, which
+reach ground only through the bench's 500 ohm sources, the inverters and
+the diode. No run separated that path. The bit-4 time constant at ss_hot is
+19.8 ns, 0.2 ns inside 20 ns. The bias current is 5 to 6% lower than on the
+schematic, because the kit's res_high_po_0p35 model of the three drawn
+segments gives a higher resistance than the res_high_po model of one 30 um
+device. Every peak device voltage is at or below the schematic's.
+
+The configuration ``signoff/bank.toml`` holds the extracted bank to a lowest
+Q of 30 at every corner, the plan's bank budget at ss_hot. The unit bench
+probes the bottom plates of two bit-4 cells, which are interchangeable in
+the extraction. The cell in row 7, column 1 (farthest from the bias) is
+labelled ``xcell4_15_plate_p`` in the top cell, and the cell in row 0,
+column 0 ``xcell4_0_plate_p``.
+
+vbias has no decoupling device. The one first placed there had its gate on
+vss and added only a drain junction of a few fF, and with its gate on vbias
+(about 1.7 pF) the bit-4 time constant rose to 20.5 ns at ss_hot on the
+schematic, over 20 ns.
 
 Limits
 ------

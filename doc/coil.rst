@@ -17,40 +17,43 @@ on, which makes the two halves mirror images. The centre tap sits on the
 innermost ring.
 
 =================  ==========
-Outer diameter     400 um
+Outer diameter     426 um
 Width              20 um
 Spacing            2 um
 Turns              3
-Inner diameter     272 um
-Winding length     4032 um
+Inner diameter     298 um
+Winding length     4344 um
 Crossovers         2
 =================  ==========
 
 The geometry is the constant ``CHOSEN`` at the top of ``coil.py``. L is
 retuned by changing the turns or the outer diameter there and rerunning
-``python3 -m secband_vco.coil``.
+``python3 -m secband_vco.coil``. The outer diameter went from 400 to 426 um
+when the pair was narrowed to 2 x 160 um, which centres the band on the tank
+with its drawn wiring rather than on the schematic alone (Crossings and band
+margin, Band plan for the drawn core).
 
 Element values
 --------------
 
-=========================================  ===============
-Differential inductance L                  5.781 nH
-Coupling k between the halves              0.622
-Inductance of each half, L/(2(1+k))        1.782 nH
-Series resistance Rs (at 2.45 GHz)         7.94 ohm
-Overlap capacitance Cs, p to n             54.7 fF
-Cox, each side                             259.2 fF
-Csub, each side                            2.24 fF
-Rsub, each side                            4.62 kohm
-Q at 2.45 GHz, substrate included          9.34
-Q at 2.45 GHz, Rs alone                    11.20
-Differential parallel resistance, 2.45 GHz 908 ohm
-=========================================  ===============
+===========================================  ===============
+Differential inductance L                    6.415 nH
+Coupling k between the halves                0.627
+Inductance of each half, L/(2(1+k))          1.971 nH
+Series resistance Rs (at 2.45 GHz)           8.56 ohm
+Overlap capacitance Cs, p to n               54.7 fF
+Cox, each side                               279.3 fF
+Csub, each side                              2.41 fF
+Rsub, each side                              4.29 kohm
+Q at 2.45 GHz, substrate included            9.32
+Q at 2.45 GHz, Rs alone                      11.54
+Differential parallel resistance, 2.45 GHz   1015 ohm
+===========================================  ===============
 
 The specification requires a Q of at least 8 at 2.45 GHz. The value above is
 the one used in every bench. Rs is held at its 2.45 GHz value, so the
-netlist gives a Q of 8.48 and a parallel resistance of 705 ohm at 2.13 GHz,
-and 9.95 and 1093 ohm at 2.72 GHz.
+netlist gives a Q of 8.16 and a parallel resistance of 706 ohm at 2.0 GHz,
+and 10.00 and 1278 ohm at 2.8 GHz.
 
 Kit data
 --------
@@ -71,7 +74,7 @@ the point where Rsub equals 1/(wCox) would cost far more Q: with 10 ohm cm
 returning through 100 um, the 380 um coil first chosen fell to 5.4.
 
 The model does not follow process corners. At the magic tech file's high and
-low met5 sheet resistances (36 and 21 mohm/sq), Q would be 7.87 and 11.91.
+low met5 sheet resistances (36 and 21 mohm/sq), Q would be 7.89 and 11.82.
 
 Equations
 ---------
@@ -125,7 +128,7 @@ Verification
 
 ``python3 benches/coil.py`` runs ngspice on an AC deck that includes the
 netlist, with ct and vss grounded and 1 A driven from n to p. It prints
-``q`` (Im(Z)/Re(Z) at 2.45 GHz) and ``l_nh`` (Im(Z)/w at 100 MHz, 5.771,
+``q`` (Im(Z)/Re(Z) at 2.45 GHz) and ``l_nh`` (Im(Z)/w at 100 MHz, 6.402,
 about 0.2% below L because of the Rs^2 C/L term in equation 19). It exits
 non-zero when ngspice fails or a figure cannot be read.
 

@@ -153,4 +153,108 @@ the model, the layout).
      - major
      - Overlap also measured on the oscillating carrier at both bank ends and
        every corner, held to 30%.
-     - Now: the overlap deck (row overlap_large_signal).
+     - Now: the cover deck's runs at codes 0, 1, 30 and 31 over three
+       tunings (row overlap_large_signal).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and run again as it stood on the schematic: a
+fresh clone through CI and through the two commands of the README, a 400 ns
+run of code 0 at tt, the band ends at two crossings and an estimate of the
+extracted core's cost. The cases below came from that reading, with the fix
+made and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A fresh clone's ``make check`` stopped with "No module named pytest",
+       because only the CI script built a Python environment.
+     - major
+     - The Makefile builds .venv from requirements.txt, puts it first on
+       PATH for every recipe and for signoff's post scripts, and every target
+       that needs Python depends on it. The CI script calls ``make check``.
+     - A fresh clone running ``make sim`` and ``make check`` with nothing
+       installed by hand; the CI script on a clean clone.
+   * - V2
+     - Code 0 was still moving where the cover deck measured it (2.6627 GHz
+       at 45 ns against 2.6663 GHz from 150 ns on), while the swing pumped
+       the off plates from the 0.93 V mid bias to about 1.24 V.
+     - major
+     - A faster pull-up was tried and rejected: at l = 2 um the code-0
+       carrier settled within 45 ns, but the bank's code-0 Q fell to 37 at
+       tt and 23 at ff_cold. The runs that judge a code-0 or code-1
+       frequency now last 150 ns (120 ns still left 0.013% of drift at
+       ss_hot on the extracted core), codes 30 and 31 45 ns, and each
+       deck prints the change between its last two 20-cycle windows. The
+       search runs print the change of the final carrier between their last
+       two 100 ns windows. The code-0 runs also give the device peaks with
+       the plates pumped, and the bank notes state the pumped plate voltage
+       (1.15 to 1.42 V over the corners).
+     - Rows cover_drift and overlap_drift (at most 0.01%), system_drift and
+       system_low_drift (at most 0.05%), at every corner; known-answer
+       tests of the drift measures.
+   * - V3
+     - Band ends held by 20 to 36 MHz over the corners and two crossings,
+       which the drawn core's wiring would have taken away.
+     - critical
+     - The tank nets' drawn capacitance was budgeted before drawing, and the
+       band was re-centred on the extracted core (see the crossings notes).
+     - The cover deck on the extracted core at every corner, and at the
+       crossings by ``make crossings``.
+   * - V4
+     - t90 was read at whole cycle ends, so it moved in steps of about
+       0.4 ns and the start-up tolerance row read exactly 0.
+     - minor
+     - Each cycle's amplitude is placed at the middle of its cycle and the
+       90% crossing is interpolated between the two cycles either side. On
+       an exponential envelope (tau 5 ns, 2.5 GHz) the reading lies 4 ps
+       from tau ln 10 wherever the crossing falls between cycles.
+     - Known-answer tests of the measure (crossing between cycles, a shift
+       under one cycle); row startup_tolerance.
+   * - V5
+     - The system deck took about 12 minutes a corner in one 2.19 us
+       transient with both targets.
+     - major
+     - The two targets are two decks (system, system_low) that signoff runs
+       side by side, each starting Icarus once, with the bench drive shared
+       in benches/search_drive.spice. The target below the band has rows of
+       the project's own at the limits of the specification's main-function
+       rows. The search runs use a maximum step of T/50, since each of their
+       figures compares the carrier with itself in the same run; at tt the
+       decisions and their margins in counts were the same as with T/100.
+       The block configurations run beside the core's, and make prints
+       each configuration's time.
+     - CI prints each configuration's time: the core's sign-off run took
+       1653 s on 8 cores in the run of 2026-12-23, the block
+       configurations 8 to 130 s beside it.
+   * - W1
+     - With the pair drawn, a fault patched into its schematic changes
+       nothing that is simulated.
+     - critical
+     - The circuit fault is now a slip in the pair's instance in vco.spice,
+       which stays schematic (n on both tank ports), still aimed at
+       core_margin.
+     - The faults check of the core's configuration on the extracted core.
+   * - W2
+     - The extraction writes every gate finger as a device, about 760
+       against 208 on the schematic.
+     - major
+     - The pair was narrowed to 160 um, the bias diode drawn as 11 fingers
+       instead of 110, the tail as one 8 um finger a mirror unit and 20 um
+       cascode fingers (102 devices against 187 in its first drawing), the
+       pair's dummies as one finger a row end, and the bank's dead
+       decoupling device removed: 88, 102, 303 and 111 devices in the four
+       extractions. One extracted tt run of each deck was timed first: a
+       45 ns transient of the whole VCO took 51 s, and one search deck of
+       1.06 us at T/100 took 21 minutes. The search decks now run at T/50
+       to 1.09 us with the KLU solver (about 9 minutes), the overlap runs
+       share the cover deck, and the transient decks use KLU.
+     - CI prints each configuration's time (see V5).

@@ -206,3 +206,171 @@ Diffusions moved to vss
     ff_cold. The lowest varactor Q is 158 (ff_cold, 160 before). The oxide now
     also carries the gate-to-diffusion voltage, which peaks at 1.79 V at
     ff_cold.
+
+Drawn core
+----------
+
+Tank nodes loaded by the pair's own sources
+    The first drawing of the pair carried full met1 and met2 columns on every
+    source and drain, and its extraction put 115 fF from each tank node to
+    the tail. With the drain columns cut back, eight met3 wires in each half
+    still put 41 fF between p and n, and the capacitance at p in the pair_gm
+    deck was 879 fF against 718 fF on the schematic at tt. The drains now
+    carry met1 only over the 1 um next to their bus, only the end of every
+    column is lifted to met2, and each half has one met3 wire per net. The
+    extraction gives 51 fF to the tail, 26 fF between p and n and 843 fF at
+    p.
+
+Varactor gate-bias decoupling device off
+    LVS of the drawn varactor found the decoupling device's gate on gbias
+    in the layout and on vss in the schematic, whose line read drain gbias,
+    gate vss. The device was off, and gbias was held only by its drain
+    junction of a few fF. The schematic now has the gate on gbias and source,
+    drain and body on vss, as drawn.
+
+Varactor Q lost in the gate resistor's capacitance
+    The extracted varactor_cv deck gave a lowest Q of 39 to 47 over the
+    corners against 132 to 143 on the schematic. The 215 um gate resistor is
+    a distributed RC line with about 0.14 fF of substrate capacitance per um,
+    which presents about 30 uS at the gate node at 2.45 GHz. The schematic's
+    single res_high_po lumps that capacitance at its ends and hides the loss,
+    while the 25 extracted segments show it. No change has been made: the Q
+    meets the plan's budget (40 at tt, 30 at ss_hot) and adds about 1% to the
+    tank's loss, and a smaller loss needs a bias element with less
+    capacitance per ohm.
+
+Bank tank buses coupled to each other and to ground
+    The first drawing of the bank ran a 3 um met5 strip over every MIM column
+    from end to end, 2.7 um from the strip of the other tank net. The
+    extraction put 18.1 fF between p and n and 20.9 fF from each of them to
+    vss, and the bank_unit deck read 222.3 fF at code 0 at tt. The top plates
+    of a column are now joined by met4 links, and met5 only takes each column
+    from its end row over a channel to the trunk. The tank nets now have
+    7.6 fF between them and 21.2 fF to ground with the code lines, and code 0
+    reads 207.1 fF.
+
+Bank bottom plates coupled through the switch
+    The extracted bank reads 207.1 fF at code 0 at tt, against 155.9 fF on
+    the schematic with its estimated wire loads. Most of the difference is
+    2.4 fF between the two bottom plates of every cell, from the switch's
+    interleaved source and drain strips on li and met1, in parallel with the
+    off switch. With the extracted plate and bus capacitance added to the
+    schematic as lumped capacitors (209.8 fF at code 0), this coupling alone
+    adds 35 fF at code 0 and lowers the LSB step from 12.4 to 11.3 fF.
+    Narrower met1 strips gained 0.1 fF per cell. met1 kept only near the
+    plate bars halved the coupling but would leave the finger current on li
+    over most of the finger, so it was not taken. The drawing is kept, and
+    the tank is to be centred on the extracted capacitance.
+
+Bank vbias decoupling device off
+    LVS of the bank found the decoupling device's drain on vbias and its gate
+    on vss in the schematic, while the bank notes gave it about 1.7 pF at
+    vbias. On the schematic without wire loads, the gate on vbias raises the
+    bit-4 time constant at ss_hot from 18.3 to 20.5 ns, over 20 ns: the
+    vbias dip shrinks (lowest 0.716 V against 0.645 V), but the diode must
+    then recharge the added capacitance. The device added only its drain
+    junction of a few fF, so it was removed from the schematic and the
+    drawing, which also takes two devices out of every extracted run.
+
+Unit bench probes missing in the bank's extraction
+    The bank_unit deck stopped on the extracted bank with "no such vector as
+    plate4". The bit-4 cells are interchangeable, so the extraction named
+    none of their plates. The plates of two bit-4 cells are now labelled with
+    the schematic's names in the top cell of the drawing.
+
+Band plan
+---------
+
+Band margin lost to the drawn wiring
+    The cover deck held the band ends by 20 to 36 MHz, about one band step,
+    over the corners and two crossings with the 2 x 320 um pair and the
+    5.78 nH coil. With the estimated drawn wiring of 112 fF per tank node
+    added as capacitors, no coil left more than 1.0 step at both ends
+    (scratch runs at ss_hot, ff_cold, x_ff_highrc and x_ss_lowrc). The pair
+    was about 0.35 pF of the 0.62 pF code-0 tank, fixed capacitance that
+    lowers f(code 0)/f(code 31), while the coil scales both ends alike. The
+    pair is now 2 x 160 um, which with the same estimate leaves 3.9 steps at
+    balance, and the coil was enlarged to match.
+
+Coil centred on the hand estimate
+    The coil was first enlarged to 443 um (6.84 nH) for the estimate of
+    80 fF per node from the kit's wire capacitances. The extraction of the
+    drawn pair and bank came to about twice that, and at 200 fF per node the
+    443 um coil left code 0 with 1.3 steps at ss_hot. The estimate missed
+    the sidewall coupling between the pair's drain and source strips and the
+    52 fF between each bank bus and its bottom plates. The coil is now
+    426 um (6.415 nH), centred on the extracted bank, and on the extracted
+    core the ends keep 2.66 steps (code 0, x_ff_highrc) and 2.89 steps
+    (code 31, x_ss_lowrc).
+
+Downward reach short at slow, cold, high supply
+    At the crossing x_ss_cold_hv (ss, high passives, 1.98 V, -40 C) the bank
+    deck read a downward tuning reach of 0.55 steps against 0.6, at every
+    code. The varactor's gate bias follows vdd while mid-rail follows vdd/2,
+    so at 1.98 V mid-rail lies on the flat side of the accumulation step
+    (50.9, 43.3 and 26.2 fF at 0.2 V, mid-rail and 1.6 V). The first design
+    reads 0.53 there. Not mended: a gate bias that follows mid-rail is the
+    fix, and the case is listed in the crossings notes.
+
+Off bank switch above 1.98 V at code 0
+    With the plates pumped by the code-0 swing, the overlap deck put an off
+    plate at 2.05 V (x_ss_cold_hv) and 2.07 V (x_ff_highrc_cold) against its
+    grounded gate, and the on switch reaches 1.99 to 2.00 V at 1.98 V
+    supply. The larger coil raises Rp and with it the swing. No fix is made
+    here. The planned tail-current amplitude loop bounds the code-0 swing.
+
+Carrier drift at ss_hot on the extracted core
+    The cover and overlap decks read 0.013% and 0.014% of drift between their
+    last two windows at ss_hot, against 0.01%, because code 0 is still
+    rising at 120 ns while its off plates pump up. Not fixed here, and the
+    drift rows stay missed at ss_hot.
+
+Crossing decks stopped on the extracted bank
+    The osc and overlap decks stopped at every crossing with "no such vector
+    xvco.xbank.xcell4_0.plate_p". signoff renames a probe into the
+    extraction's labels only on an instance of a listed cell, not through
+    the vco subcircuit, and the drawing labels plate p of that cell but not
+    plate n. Their crossing figures come from copies that probe the label
+    directly. The decks themselves are not changed.
+
+Sign-off of the drawn core
+--------------------------
+
+Bank plates not found through the vco subcircuit
+    The osc and overlap decks stopped on the extracted core with "no such
+    vector xvco.xbank.xcell4_0.plate_p". signoff renames a probe into the
+    extraction's flat names only on an instance of a listed cell in the
+    deck itself, and the bank sits inside the vco subcircuit. The decks now
+    probe the labels of the drawn bank (xcell4_0_plate_p and, newly
+    labelled, xcell4_0_plate_n), so they run on the extracted core only.
+
+Faster pull-up rejected
+    With the pull-ups shortened from 4 to 2 um the code-0 carrier settled
+    within 45 ns instead of about 150 ns, but the bank's code-0 Q fell from
+    70 to 37 at tt and from 48 to 23 at ff_cold (bank_unit deck, schematic),
+    below the plan's 30. The pull-ups stay at 4 um, and the decks that judge
+    code 0 or 1 run longer.
+
+Code 0 still drifting at ss_hot after 120 ns
+    The extracted core read 0.013% of drift between the last two windows of
+    the code-0 run at ss_hot against the 0.01% of row cover_drift. The
+    re-centred tank's higher Rp pumps the off plates further, with a time
+    constant near 50 ns at ss_hot. Codes 0 and 1 now run for 150 ns, which
+    reads 0.007%.
+
+Search-run drift read from too short windows
+    The final carrier drift of the search run below the band read 0.053% at
+    ff_cold between two 20 ns windows, although the carrier was settled. The
+    divided edges fall on the simulator's time steps of up to 7.5 ps, about
+    0.1% of a divided period, and a 20 ns window holds only three periods.
+    The drift is now taken between two 100 ns windows, and the search runs
+    last 1.09 us so that the carrier at code 0, whose plates pump up after
+    the last decision, is settled before them.
+
+Sign-off run over 30 minutes
+    The first run of the core's configuration on the extracted core took
+    about 34 minutes with six cores. The overlap deck's 15-minute runs
+    started last, behind the 20 bank samples, because signoff schedules
+    benches in the order of the rows that need them. The overlap runs were
+    folded into the cover deck, whose row comes first, the transient decks
+    use the KLU solver, and the tail was redrawn with fewer fingers.

@@ -85,12 +85,12 @@ Divider, vdd to gbias to diode  res_high_po l=290 and l=165  gbias = vdd - 0.64 
 gbias decoupling                nfet w=10 l=10               AC ground for the gate resistors
 ==============================  ===========================  ==========================================
 
-Estimated wire loads, removed after extraction: 5 fF from each gate node to
-vss (MIM bottom plate and gate wiring) and 3 fF from each of p and n to vss.
-
 The netlist contains 27 kit devices (19 pfet_01v8, 2 cap_mim_m3_1, 5
-res_high_po and one nfet_01v8), 4 estimated wire-load capacitors and 9
-nets.
+res_high_po and one nfet_01v8) and 9 nets. Its estimated wire loads (5 fF on
+each gate node, 3 fF on each of p and n) were removed when the block was
+drawn, and the extracted values are given under Layout. The C-V and Q
+figures below were simulated with those estimates and with the decoupling
+device still off (see Layout).
 
 C-V and Q
 ---------
@@ -198,3 +198,94 @@ The gate-to-diffusion voltage peaks at 1.79 V at ff_cold, 0.19 V below the
 1.98 V oxide limit. A larger tank swing or a higher gate bias eats into this
 margin first. The gate bias also follows vdd, so supply noise reaches the
 tank as tuning-voltage noise with a weight of about one.
+
+Layout
+------
+
+The varactor is drawn by ``layout/varactor.py`` and signed off alone by
+``signoff/varactor.toml``. The figures below come from the extracted layout
+in the run ``signoff run signoff/varactor.toml -j 2`` of 2026-12-23, with the
+schematic of the same date beside them (``signoff sim signoff/varactor.toml
+varactor_cv --schematic -j 2``).
+
+The two halves are one subcell placed twice, the right one mirrored, so p and
+n, their gate nodes and their resistors are exact mirror images. In each half
+the nine varactor devices stand in one row, each between two n-taps, so every
+device has its own well tie at 0.4 um from its diffusion. The nine devices of
+a side share one n-well on vtune, which does not change the simulation,
+because the extraction gives every device its own instance and therefore its
+own body network of the kit's model. The gates are contacted on top and
+joined by a met1 bus, the diffusions run down on met1 to a substrate tap that
+is also the vss bus, and a met2 strap joins the well taps to vtune. The
+coupling MIM stands above the row with its met3 bottom plate on the gate
+node, and the p or n label on its met4 top plate. The gate resistor lies
+below the row in 25 segments of 8.6 um, joined in li, with its gate end
+rising on met3 to the MIM plate and its gbias end running down the outer edge
+of the cell on met2.
+
+The gate-bias network lies in one band below both halves: the decoupling
+device (10 x 10 um), the divider (16 segments of 18.125 um above gbias, 8 of
+20.625 um below), the diode load (8 of 18.75 um) and the pfet diode in its own
+n-well on vdd. Every resistor is res_high_po of w=0.35 um drawn with
+``devices.poly_resistor``. Magic extracts each segment as
+res_high_po_0p35 with the drawn length, and the kit's model of that name has
+a sheet resistance about 14% above that of the generic res_high_po of the
+schematic, so the extracted gate resistors come to about 245 kohm against
+210 kohm. The divider ratio does not change, and the bias current falls by
+4%.
+
+The cell is 62.00 x 65.85 um (4083 um^2). Its extraction holds 111 devices:
+18 varactor pfets, 8 diode fingers, the decoupling nfet, 2 MIMs and 82
+resistor segments.
+
+==========================  ========  ========
+Extracted wiring (fF)       p         n
+==========================  ========  ========
+to vss                      1.49      1.49
+to vtune                    0.09      0.09
+to its own gate node        11.1      11.1
+gate node to vss            9.8       9.8
+gate node to vtune          2.9       2.9
+==========================  ========  ========
+
+The 11.1 fF between each tank node and its gate node is the fringe of the
+MIM's top plate to the border of its bottom plate, in parallel with the
+258 fF MIM. The varactor's row, ``varactor_range``, reads ``range_lsb`` of
+the varactor_cv deck, the fall of the differential capacitance from vtune
+0.2 to 1.6 V in bank steps of 11.7 fF, against the 1.3 that a 30% sub-band
+overlap needs.
+
+===================================  =======  =======  =======  =======
+varactor_cv                          tt       ss_hot   ss_cold  ff_cold
+===================================  =======  =======  =======  =======
+Change over 0.2 to 1.6 V, extr.      2.04     2.19     2.21     1.82
+Change over 0.2 to 1.6 V, sch.       2.13     2.28     2.29     1.92
+Differential C at 1.6 V, extr. (fF)  24.1     23.2     23.5     25.2
+Differential C at 1.6 V, sch. (fF)   19.1     18.3     18.7     20.2
+C rise, mid-rail to 0.2 V, extr.     1.05     1.32     1.15     0.71
+C fall, mid-rail to 1.6 V, extr.     0.99     0.87     1.06     1.12
+Lowest Q, extracted                  42.5     39.1     38.7     46.9
+Lowest Q, schematic                  137      143      138      132
+Gate bias, extracted (V)             1.217    1.109    0.964    1.314
+Gate noise at 1 MHz, extr. (nV/rtHz) 53.9     58.0     46.1     47.4
+===================================  =======  =======  =======  =======
+
+Changes are in LSB. The extracted layout is about 5 fF higher in
+differential capacitance at every tuning voltage, mostly from the MIM fringe
+and the gate nodes, and it loses about 0.1 LSB of range.
+
+The lowest Q falls from about 140 to about 40. The loss is in the gate
+resistor. Its substrate capacitance, about 0.14 fF per um of a 0.35 um
+line, is distributed along 215 um, and at 2.45 GHz the line presents about
+30 uS at the gate node. The schematic's single res_high_po puts half of that
+capacitance at each end, where it causes no loss, while the extraction, with
+25 segments and their own end capacitances, shows the line. In ngspice on a
+copy of the extracted tt deck (2026-12-23, 2.45 GHz only), ideal 10.15 kohm
+resistors in place of the 25 segments raised the Q at vtune 1.6 V from 45
+to 64, and 215 once the extracted capacitance of the segment joints was
+removed as well. The
+Q still meets the plan's budget of 40 at tt and 30 at ss_hot, and at 24 fF it
+adds about 9 uS to the tank's 0.9 to 1.7 mS of loss. Recovering it needs a
+bias element with less capacitance per ohm than res_high_po, since a longer
+line of the same kind presents the same admittance.
+

@@ -319,9 +319,13 @@ def draw(layout):
                 dummy_stubs(top, column, row, True, True)
 
     # probes of the unit bench: the bottom plates of two bit-4 cells, far from and near the bias
+    # the n plate is the p plate turned by 180 degrees about the cell's centre
     for name, (row, column) in PROBES.items():
         top.cell.shapes(top.index("met2.label")).insert(
             db.Text(name, db.Trans(column_x(column) + 2000, row * CELL_H + sum(PLATE_BAR) // 2)))
+        top.cell.shapes(top.index("met2.label")).insert(
+            db.Text(name[:-1] + "n", db.Trans(column_x(column) + CELL_W - 2000,
+                                              (row + 1) * CELL_H - sum(PLATE_BAR) // 2)))
 
     # tank buses: the top plates of a column are joined by met4 links across the row gaps, and
     # a met5 riser takes the column over its channel, clear of the dummy plates, to the trunk.

@@ -17,10 +17,6 @@ xup_p plate_p code_b vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xup_n plate_n code_b vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads, mim bottom plate and routing
-cwire_p plate_p vss 2.5f
-cwire_n plate_n vss 2.5f
 .ends bank_cell
 
 .subckt bank_inverter in out vdd vss
@@ -33,11 +29,11 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .subckt bank_bias vbias vdd vss
 * the pull-up devices copy this diode's gate-source voltage, so their
 * resistance follows the bias current rather than the threshold
-xdiode vdd vdd vbias vss sky130_fd_pr__nfet_01v8 w=46.2 l=4 nf=110
-+ ad=6.7 as=6.7 pd=76 ps=76
+* drawn as 11 fingers of 4.2 um, which the extracted runs simulate as 11
+* devices instead of 110; total width and length are unchanged
+xdiode vdd vdd vbias vss sky130_fd_pr__nfet_01v8 w=46.2 l=4 nf=11
++ ad=7.08 as=7.08 pd=53.8 ps=53.8
 xload vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=30
-xdecap vbias vss vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=2
-+ ad=5.8 as=11.6 pd=40.6 ps=81.2
 .ends bank_bias
 
 .subckt bank p n code0 code1 code2 code3 code4 vdd vss
@@ -89,8 +85,4 @@ xcell4_12 p n code4 code4_b vbias vss bank_cell
 xcell4_13 p n code4 code4_b vbias vss bank_cell
 xcell4_14 p n code4 code4_b vbias vss bank_cell
 xcell4_15 p n code4 code4_b vbias vss bank_cell
-
-* estimated wire loads, tank bus across the array
-cbus_p p vss 5f
-cbus_n n vss 5f
 .ends bank

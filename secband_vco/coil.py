@@ -23,7 +23,7 @@ class Geometry:
 
 
 # chosen coil, retune L here
-CHOSEN = Geometry(outer_um=400.0, width_um=20.0, spacing_um=2.0, turns=3)
+CHOSEN = Geometry(outer_um=426.0, width_um=20.0, spacing_um=2.0, turns=3)
 
 DESIGN_HZ = 2.45e9
 

@@ -73,7 +73,7 @@ def test_series_resistance_at_low_frequency_is_the_sheet_value():
 
 def test_chosen_coil_meets_its_budget():
     values = coil.lumped(coil.CHOSEN)
-    assert values.inductance == pytest.approx(5.78e-9, rel=0.02)
+    assert values.inductance == pytest.approx(6.41e-9, rel=0.02)
     assert values.q_design >= 8.0
     assert 2 * values.half_inductance * (1 + values.coupling) == pytest.approx(
         values.inductance, rel=1e-12)

@@ -196,14 +196,14 @@ def test_final_drift_of_a_settled_and_a_slow_carrier(tmp_path):
     assert settled["final_ghz_1"] == pytest.approx(carrier_hz(0) / 1e9, rel=1e-4)
 
     # a 100 ns settling leaves about 0.2% at the end, which still passes the
-    # settle check; the two 20 ns windows before the end differ by about 0.04%
+    # settle check; the two 100 ns windows before the end differ by about 0.55%
     tau = 100e-9
     path, (change, _, _) = one_period(tmp_path, tau)
     slow = as_dict(system_post.figures(system_post.analyse(path)))
     rises = system_post.edges(system_post.read_vcd(path)[0]["fdiv"], "1")
     last = rises[-1] - change
     step = (carrier_hz(8) - carrier_hz(0)) / carrier_hz(0)
-    span = system_post.FINAL_SPAN_S
+    span = system_post.DRIFT_SPAN_S
 
     def mean_excess(start, stop):
         return step * tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))

@@ -11,7 +11,7 @@ its target.
   vdd ──────────────┬─────────────── coil centre tap (lumped met5 spiral, outside the drawn core)
                     │
              p ─────┴───── n ─────────────► buffer ──► outp, outn (100 fF each, divider)
-             │ pair      cross-coupled nfet_01v8, 2 x 320 um
+             │ pair      cross-coupled nfet_01v8, 2 x 160 um
              │ bank      5 bit, cap_mim_m3_1 + nfet switches, off plates at a mid bias ◄── code[4:0]
              │ varactor  pfet_01v8, AC-coupled, well on vtune ◄── vtune
              └── tail    cascoded nfet mirror, 2.0 mA, plus 2 x 1.5 mA buffer legs ◄── ibias, en
@@ -29,65 +29,121 @@ codes either side of the target on 1024-cycle windows, keeping the nearer.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), in
-the run `signoff run signoff/vco.toml` of 2026-12-23 at the four corners of
+The pair, tail, bank and varactor are drawn (layout/), pass Magic and KLayout
+DRC and netgen LVS in their own configurations, and every deck of the core
+simulates their extraction (capacitance only). The buffer and the coil stay
+schematic. The figures below come from the sign-off run `signoff run
+signoff/vco.toml` of 2026-12-23 on that extracted core, at the four corners of
 the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -40 C;
-ff_cold 1.98 V -40 C; res and cap follow the process). The bank's matching
-rows use 20 mismatch samples at tt.
+ff_cold 1.98 V -40 C; res and cap follow the process). signoff labels them
+"on the schematic", since the buffer has no layout. The bank's matching rows
+use 20 mismatch samples at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Code 31 at mid-rail (GHz) | at most 2.30 | 2.182 | 2.097 | 2.109 | 2.266 |
-| Code 0 at mid-rail (GHz) | at least 2.60 | 2.663 | 2.636 | 2.666 | 2.688 |
-| Sub-band overlap over 0.2 to 1.6 V (%) | at least 30 | 108 | 84.6 | 87.1 | 129 |
-| Smallest step, 20 mismatch samples (MHz) | at least 0 | 12.36 to 12.42 | | | |
-| Overlap, 20 mismatch samples (%) | at least 30 | 106 to 108 | | | |
-| Start-up, t90 from enable (ns) | at most 50 | 4.20 | 5.36 | 5.35 | 3.12 |
-| Swing at the divider load (V pp differential) | at least 0.6 | 1.68 | 1.47 | 1.59 | 1.82 |
-| Supply current (mA) | at most 10 at tt | 5.41 | | | |
-| Core margin gm Rp/2 (worst of codes 0, 16, 31) | at least 2 | 6.08 | 4.70 | 6.19 | 8.66 |
-| Coil Q at 2.45 GHz | at least 8 | 9.34 | | | |
-| Wrong search decisions (short_window, two targets) | 0 at tt | 0 | | | |
-| Settling after two decisions (us) | at most 1.0 | 0.655 | 0.675 | 0.655 | 0.655 |
-| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 101 | 82.3 | 80.3 | 108 |
-| Reach up from mid-rail, every code (steps) | at least 0.6 | 1.02 | 0.74 | 0.91 | 1.41 |
-| Reach down from mid-rail, every code (steps) | at least 0.6 | 1.04 | 1.09 | 0.95 | 0.86 |
-| Reach up, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.79 | 0.91 | 1.13 |
-| Reach down, oscillating carrier (steps) | at least 0.6 | 1.00 | 0.99 | 0.87 | 0.92 |
+| Code 31 at mid-rail (GHz) | at most 2.30 | 2.160 | 2.071 | 2.079 | 2.248 |
+| Code 0 at mid-rail (GHz) | at least 2.60 | 2.704 | 2.676 | 2.697 | 2.730 |
+| Sub-band overlap over 0.2 to 1.6 V (%) | at least 30 | 108 | 85.0 | 87.3 | 127 |
+| Smallest step, 20 mismatch samples (MHz) | at least 0 | 13.20 to 13.28 | | | |
+| Overlap, 20 mismatch samples (%) | at least 30 | 105 to 108 | | | |
+| Start-up, t90 from enable (ns) | at most 50 | 3.84 | 4.91 | 4.96 | 3.01 |
+| Swing at the divider load (V pp differential) | at least 0.6 | 1.78 | 1.51 | 1.63 | 1.97 |
+| Supply current (mA) | at most 10 at tt | 5.42 | | | |
+| Core margin gm Rp/2 (worst of codes 0, 16, 31) | at least 2 | 5.85 | 4.54 | 5.82 | 8.37 |
+| Coil Q at 2.45 GHz | at least 8 | 9.32 | | | |
+| Wrong search decisions, target above the band | 0 at tt | 0 | | | |
+| Settling after two decisions, target above the band (us) | at most 1.0 | 0.655 | 0.676 | 0.672 | 0.655 |
+| Wrong search decisions, target below the band | 0 at tt | 0 | | | |
+| Settling after two decisions, target below the band (us) | at most 1.0 | 0.655 | 0.655 | 0.655 | 0.655 |
+| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 103 | 85.6 | 83.9 | 110 |
+| Reach up from mid-rail, every code (steps) | at least 0.6 | 1.03 | 0.75 | 0.92 | 1.42 |
+| Reach down from mid-rail, every code (steps) | at least 0.6 | 1.07 | 1.11 | 0.98 | 0.88 |
+| Reach up, oscillating carrier (steps) | at least 0.6 | 1.02 | 0.81 | 0.93 | 1.13 |
+| Reach down, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.95 | 0.85 | 0.95 |
+| t90 shift, tolerances tightened tenfold (ns) | at most 1 | 0.0005 | 0.0022 | 0.0007 | 0.0002 |
+| Carrier shift, transient step halved (%) | at most 0.05 | 0.027 | 0.026 | 0.028 | 0.031 |
+| Carrier drift, band ends (%) | at most 0.01 | 0.002 | 0.007 | 0.004 | 0.0003 |
+| Carrier drift, every overlap run (%) | at most 0.01 | 0.005 | 0.008 | 0.007 | 0.002 |
+| Final carrier drift of the search runs, above / below (%) | at most 0.05 | 0.002 / 0.004 | 0.007 / 0 | 0.005 / 0 | 0.002 / 0.004 |
 
-The first twelve rows are the specification's; the last five are this
-configuration's own, for the tuning reach a held code needs and for the
-overlap of the carrier itself. The run also holds the t90 shift under
-tenfold tighter tolerances (at most 0.0002 ns against 1 ns) and the carrier's
-shift when the transient step is halved (at most 0.027% against 0.05%).
+The first ten rows and the two main-function rows for the target above the
+band are the specification's; the rest are this configuration's own. The
+band ends keep 2.9 band steps of margin at code 0 (ss_hot) and 4.35 at code 31
+(ff_cold), and at least 2.66 and 2.89 steps at the crossings (doc/crossings.rst).
+t90 is interpolated between cycle centres, to about 4 ps on a known
+exponential envelope, so the tolerance row now sees a shift under one cycle.
+The drift rows hold every judged frequency to a settled carrier: codes 0 and
+1 run for 150 ns while the swing pumps their off bank plates from the 0.93 V
+mid bias to 1.15 to 1.42 V.
+
+The same rows on the schematic alone, without the drawn wiring, come from
+`signoff sim signoff/vco.toml tank bank --schematic --samples 0` of
+2026-12-23. The drawn core adds about 0.11 pF to the tank at code 0, and the
+coil is chosen for the drawn core, so the schematic's band sits high.
+
+| Row, schematic | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Code 0, small signal (GHz) | | 3.043 | 3.009 | 2.977 | 3.076 |
+| Code 31, small signal (GHz) | | 2.204 | 2.095 | 2.087 | 2.317 |
+| Sub-band overlap (%) | at least 30 | 103 | 80.4 | 83.0 | 122 |
+| Core margin gm Rp/2 | at least 2 | 6.42 | 4.94 | 6.36 | 9.25 |
+| Reach up, every code (steps) | at least 0.6 | 0.99 | 0.73 | 0.89 | 1.37 |
+| Reach down, every code (steps) | at least 0.6 | 1.01 | 1.05 | 0.92 | 0.83 |
+
+The transient decks (cover, osc) probe the drawn bank's labelled plates, so
+they run on the extracted core only. On the schematic with this coil code 31
+oscillates at 2.337 GHz at ff_cold (scratch run, doc/crossings.rst), above
+2.30 GHz.
+
+At the crossings of the specification's ranges (`make crossings`, outside
+CI) every row holds except the small-signal downward reach with ss
+transistors, high passives, 1.98 V and -40 C, 0.55 step against 0.6. It is
+listed in `signoff/pending`, and doc/crossings.rst gives every figure.
 
 The calibration, model agreement, logic bench, flow and phase-noise rows are
 not built yet and stand in `signoff/pending` with every other open item.
 
-The coil is a 400 um square spiral on met5, 20 um wide with 2 um spacing and
-3 turns: L = 5.78 nH differential, Q = 9.34 at 2.45 GHz. That Q is used
+The coil is a 426 um square spiral on met5, 20 um wide with 2 um spacing and
+3 turns: L = 6.42 nH differential, Q = 9.32 at 2.45 GHz. That Q is used
 unchanged in every bench. Its derivation is in doc/coil.rst.
 
-Peak device voltages come from the osc deck in the same run, over codes 0
-and 31 at mid-rail and code 0 at vtune 0.2 and 1.6 V:
+Peak device voltages come from the same run, over the osc deck (codes 0 and
+31 at mid-rail, 45 ns) and the cover deck's code-0 runs at vtune 0.2 V,
+mid-rail and 1.6 V (150 ns, off plates pumped):
 
 | Device, voltage (V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pair, drain to source | 1.43 | 1.39 | 1.44 | 1.44 |
-| pair, gate to drain | 1.43 | 1.38 | 1.44 | 1.43 |
-| bank switch, gate to plate | 1.81 | 1.63 | 1.63 | 1.99 |
-| bank switch, drain to source | 1.03 | 1.02 | 1.07 | 1.01 |
-| varactor, gate to well or diffusion | 1.80 | 1.69 | 1.57 | 1.87 |
+| pair, drain to source | 1.67 | 1.61 | 1.65 | 1.70 |
+| pair, gate to drain | 1.65 | 1.59 | 1.64 | 1.69 |
+| bank switch, gate to plate | 1.86 | 1.73 | 1.77 | 1.99 |
+| bank switch, drain to source | 1.11 | 1.12 | 1.17 | 1.09 |
+| varactor, gate to well or diffusion | 1.87 | 1.76 | 1.63 | 1.94 |
 
-Every device stays within 1.98 V except the on bank switch at ff_cold. Its
-gate sits at the 1.98 V supply while its plates swing about 8 mV below
-ground.
+Every device stays within 1.98 V at the four corners except the on bank
+switch at ff_cold, 1.995 V: its gate sits at the 1.98 V supply while its
+plates swing a few mV below ground. At the 1.98 V crossings with slow
+transistors or high passives an off switch's pumped plate reaches 2.05 to
+2.07 V against its grounded gate (doc/crossings.rst). No row holds these
+peaks; the later tail-current amplitude loop is the planned bound on the
+code-0 swing.
+
+The drawn blocks, each signed off alone by its configuration in signoff/:
+
+| Block | Size (um) | Area (um^2) | Devices extracted | Own row (extracted, worst corner) |
+|---|---|---|---|---|
+| pair | 25.8 x 16.8 | 432 | 88 | gm - gds 13.9 mS at ss_hot, at least 6.7 |
+| tail | 115.2 x 40.7 | 4687 | 102 | tail current 1.97 to 1.99 mA, 1.8 to 2.2 |
+| bank | 75.8 x 90.0 | 6818 | 303 | lowest Q 33.1 at ss_hot, at least 30 |
+| varactor | 62.0 x 65.9 | 4083 | 111 | range 1.82 bank steps at ff_cold, at least 1.3 |
+
+![Drawn core](doc/layout.png)
 
 ![Start-up](doc/startup.png)
 
 ![Bank](doc/bank.png)
 
-The plots are written by `python3 doc/plots.py` from the last sign-off run.
+The plots are written by `python3 doc/plots.py` from the last sign-off run,
+and the layout picture by `$PYTHON_EXE doc/layout_plot.py` from build/gds.
 
 ## Ports
 
@@ -123,11 +179,20 @@ Two commands cover the work:
   and prints its figures.
 - `make check` runs every test (Python, the Icarus testbench of the search,
   the latch check, the coil netlist against its generator) and then the whole
-  sign-off, `signoff run`, on each configuration in signoff/.
+  sign-off, `signoff run`, on each configuration in signoff/. The block
+  configurations run beside the core's, and each configuration's time is
+  printed.
+
+Both build what they need first: the Python environment in .venv from
+requirements.txt, the coil netlist check, the Icarus model of the search and
+the drawn blocks in build/gds (`$PYTHON_EXE layout/draw.py`, where
+$PYTHON_EXE is a Python with the klayout module). `make crossings` runs the
+short benches at the crossings of the specification's ranges, outside CI.
 
 The project needs `signoff`, the project's sign-off command, together with
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, yosys with read_slang,
-Python 3 with numpy, pytest and matplotlib, and the sky130A kit under
+Magic, netgen, KLayout's Python module, Python 3 (numpy, pytest and
+matplotlib are installed into .venv by make), and the sky130A kit under
 $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 Until the open items are built the run ends in SIGNOFF OPEN or FAIL, and
 `signoff/pending` lists what is open and why.
@@ -137,9 +202,10 @@ Until the open items are built the run ends in SIGNOFF OPEN or FAIL, and
 | Path | Contents |
 |---|---|
 | netlist/ | one block a file: pair, tail, bank, varactor, buffer, the top level vco, and coil.spice (generated by secband_vco/coil.py) |
-| benches/ | plain ngspice decks with their post scripts: tank, bank, cover, osc, overlap, system, and the block decks bank_unit and varactor_cv |
+| benches/ | plain ngspice decks with their post scripts: tank, bank, cover, osc, system and system_low (with search_drive.spice), the block decks gmid, pair_gm, tail_dc, bank_unit and varactor_cv, and the crossings configuration with its make fragment |
+| layout/ | the klayout.db drawing of pair, tail, bank and varactor (draw.py, one file a block, shared device rows in devices.py and rows.py) |
 | rtl/ | search.sv and its d_cosim wrapper |
-| secband_vco/ | coil model, measurement code (resonance, periods, amplitudes) and bank figures |
-| signoff/ | vco.toml, its locked limits and the pending list |
+| secband_vco/ | coil model, measurement code (resonance, periods, amplitudes, drift), device peaks and bank figures |
+| signoff/ | vco.toml with its locked limits, one configuration for each drawn block, the shared corners (include/) and the pending list |
 | tests/ | Python tests, the Icarus testbench, planted faults under tests/faults, test inputs under tests/cases |
-| doc/ | block notes, the design review, the failure notes |
+| doc/ | block notes, the crossings and band margin, the design review, the failure notes, and the plot scripts |
