@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 include tests/logic.mk
--include benches/crossings.mk
+include benches/crossings.mk
 .DEFAULT_GOAL := all
 
 .PHONY: all env sim test check coil cosim gds signoff clean
