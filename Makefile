@@ -31,10 +31,9 @@ gds:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/draw.py
 
+# one call, so the three decks run side by side
 sim: all
-	$(SIGNOFF) sim $(CONFIG) tank --corner tt
-	$(SIGNOFF) sim $(CONFIG) cover --corner tt
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt
+	$(SIGNOFF) sim $(CONFIG) tank cover osc --corner tt
 
 test: all logic
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,13 @@ vc1 c1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
-rc0 c0_src c0 500
+* a step of bit 0 at t_code, so that one run reads code 0 then code 1, or 30
+* then 31: the later code turns one more cell on, whose plates are pulled to
+* ground in about a nanosecond, while the other off plates stay pumped.
+* no step unless a deck alters bit0_step to 1
+.param bit0_step=0 t_code=1
+vstep0 c0_step c0_src pwl(0 0 {t_code} 0 {t_code+200p} {bit0_step*vdd})
+rc0 c0_step c0 500
 rc1 c1_src c1 500
 rc2 c2_src c2 500
 rc3 c3_src c3 500

@@ -57,8 +57,10 @@ ss_hot, 1.16 V at ss_cold and 1.42 V at ff_cold (``off_plate_mean_v``),
 against a rest bias of 0.80 to 1.06 V. The device peaks of that deck are
 taken with the plates pumped, and the off switch's gate-to-plate peak is
 1.73 to 1.98 V over the corners. The pumping lowers the off capacitance,
-so a frequency read before it settles is low, and every transient that
-judges a code-0 or code-1 frequency runs for 150 ns. With the unit driven
+so a frequency read before it settles is low: every transient that
+judges a code-0 frequency runs for 150 ns, and the cover deck reads code 1
+in the same runs, 60 ns after bit 0 is turned on at 150 ns, with the other
+plates already pumped. With the unit driven
 alone by a 0.6 V peak sine per side the mean plate voltage is 1.16 V at tt
 and 1.29 V at ff_cold, and the lowest plate voltage stays at 0.54 V or above
 at every corner.

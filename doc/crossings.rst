@@ -306,8 +306,12 @@ signoff/vco.toml`` of 2026-12-23 reads at most 0.0072% (band ends) and
 within 0.01% at 120 ns, at most 0.0098% (x_ff_highrc).
 
 Since the run above, the overlap deck's runs have become part of the cover
-deck (the band ends are its mid-rail runs at codes 0 and 31), the osc and
-cover decks probe the labelled plates of the drawn bank directly, and plate
-n of that cell is labelled too. ``make crossings`` has not been run again
-after these changes, so the osc and overlap figures above stay those of the
-deck copies described in the Crossings section.
+deck, the osc and cover decks probe the labelled plates of the drawn bank
+directly, and plate n of that cell is labelled too. The cover deck now
+reads the band ends in runs of their own at a maximum step of T/100 and runs
+the overlap and reach runs at T/50, reading code 1 and code 31 after a step
+from code 0 and code 30, and the bank deck alters its code and
+tuning sources in place of a reset for every code. ``make crossings`` has
+not been run again after these changes, so the osc and overlap figures above
+stay those of the deck copies described in the Crossings section, and the
+cover and bank figures those of the decks at the time of that run.

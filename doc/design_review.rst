@@ -50,11 +50,19 @@ the model, the layout).
      - Trapezoidal integration of a tank runs slow by about (wh)^2/12, 0.8%
        at 20 points a cycle.
      - critical
-     - Maximum step T/100 in every transient whose frequency is judged, and
-       the figure must move less than 0.05% with the step halved. The model
-       integrates phase as a ramp.
+     - Maximum step T/100 in the runs whose frequency is judged against a
+       limit (the band ends) and in the osc deck, and the figure must move less
+       than 0.05% with the step halved. Runs that only compare carriers of
+       one step size with each other (overlap and reach, the search runs)
+       use T/50, where the 0.13% slowing is common to the carriers compared.
+       The model integrates phase as a ramp.
      - Now: the cover deck runs both steps at every corner (row cover_step).
-       Later: the model's count test.
+       Its overlap runs at tt on the extracted core, with fresh runs of
+       every code as the deck had them before its code steps, run at T/100
+       and at T/50 (``signoff sim signoff/vco.toml cover --corner tt`` of
+       2026-12-23): overlap 103.36% and 103.38%, reach up 1.023 and 1.027
+       steps, reach down 0.989 and 0.983 steps. Later: the model's count
+       test.
    * - R5
      - A 64-cycle SAR window resolves 8 MHz, so a wrong late decision leaves
        the nearest-neighbour pair off the target.
@@ -190,9 +198,11 @@ made and the test or run that shows it.
      - major
      - A faster pull-up was tried and rejected: at l = 2 um the code-0
        carrier settled within 45 ns, but the bank's code-0 Q fell to 37 at
-       tt and 23 at ff_cold. The runs that judge a code-0 or code-1
-       frequency now last 150 ns (120 ns still left 0.013% of drift at
-       ss_hot on the extracted core), codes 30 and 31 45 ns, and each
+       tt and 23 at ff_cold. The runs that judge a code-0 frequency now
+       last 150 ns (120 ns still left 0.013% of drift at ss_hot on the
+       extracted core), code 31 45 ns; the overlap runs read code 1 for
+       60 ns after a step from code 0 at 150 ns, and code 31 for 40 ns
+       after a step from code 30 at 45 ns, with bit 0 turned on; each
        deck prints the change between its last two 20-cycle windows. The
        search runs print the change of the final carrier between their last
        two 100 ns windows. The code-0 runs also give the device peaks with
@@ -232,9 +242,12 @@ made and the test or run that shows it.
        decisions and their margins in counts were the same as with T/100.
        The block configurations run beside the core's, and make prints
        each configuration's time.
-     - CI prints each configuration's time: the core's sign-off run took
-       1653 s on 8 cores in the run of 2026-12-23, the block
-       configurations 8 to 130 s beside it.
+     - CI prints each configuration's time. In ``make check`` of
+       2026-12-23 on 8 cores the core's sign-off run took 1490 s and the
+       block configurations 10 to 153 s beside it; the whole command took
+       1497 s. The search decks still start after the cover deck and the
+       shorter benches, as signoff starts runs in the order of the rows
+       that need them, so the two run side by side only in part.
    * - W1
      - With the pair drawn, a fault patched into its schematic changes
        nothing that is simulated.
@@ -256,5 +269,9 @@ made and the test or run that shows it.
        45 ns transient of the whole VCO took 51 s, and one search deck of
        1.06 us at T/100 took 21 minutes. The search decks now run at T/50
        to 1.09 us with the KLU solver (about 9 minutes), the overlap runs
-       share the cover deck, and the transient decks use KLU.
+       share the cover deck at T/50 and read code 1 and 31 after a code
+       step instead of in runs of their own, the bank deck alters its
+       sources instead of resetting the core for every code (28 s against
+       66 s a run at tt, figures equal to four digits), and the transient
+       decks use KLU.
      - CI prints each configuration's time (see V5).

@@ -374,3 +374,23 @@ Sign-off run over 30 minutes
     benches in the order of the rows that need them. The overlap runs were
     folded into the cover deck, whose row comes first, the transient decks
     use the KLU solver, and the tail was redrawn with fewer fingers.
+
+CI over 30 minutes with the drawn core
+    The first CI run of the drawn core took 1868 s, over the 30 minutes
+    allowed; on this machine the core's sign-off run took 1647 s. signoff
+    starts runs in the order of the rows that need them, so the cover deck
+    held four cores for about 1100 s, while the 20 bank samples (113 s
+    each, a reset of the extracted core before each of 96 AC sweeps) and
+    the osc runs held the other four until the first search deck started
+    at 574 s; the second search deck waited for the cover deck and ended at
+    1601 s. The bank deck now alters its code and tuning sources in place
+    (28 s against 66 s a run at tt, figures equal to four digits), and the
+    cover deck runs its overlap and reach runs at a maximum step of T/50,
+    reading codes 1 and 31 after a step from codes 0 and 30 in the same
+    run. ``make check`` of 2026-12-23 then took 1497 s, the core's run
+    1490 s. The overlap runs compare carriers of one step size, which T/50
+    reads about 0.11% lower alike; at tt the overlap moved from 103.36% to
+    103.38% with the step. Reading code 1 after the step showed that the
+    fresh 150 ns runs of code 1 had read up to 0.05% low at ss_hot, still
+    rising, so the oscillating overlap at codes 0/1 there is now 95% where
+    it read 85.6%.

@@ -165,8 +165,11 @@ at the slow corners. The reach is therefore judged in the VCO, in band steps
 of the code concerned, from mid-rail to the end of the 0.2 to 1.6 V range.
 Up means a rise in frequency (vtune towards 1.6 V). The small-signal figures
 are the worst of the 32 codes in the bank testbench, the large-signal ones
-the worst of codes 0, 1, 30 and 31 in the overlap testbench, and the
-carrier frequencies come from the cover testbench at mid-rail.
+the worst of codes 0, 1, 30 and 31 in the overlap testbench (whose runs are
+now part of the cover testbench), and the carrier frequencies come from the
+cover testbench at mid-rail. The table is the first circuit's, from its
+sign-off run on the schematic, before the band was re-centred for the drawn
+core; the README gives the extracted core's reach rows.
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold

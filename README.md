@@ -44,7 +44,7 @@ use 20 mismatch samples at tt.
 | Code 31 at mid-rail (GHz) | at most 2.30 | 2.160 | 2.071 | 2.079 | 2.248 |
 | Code 0 at mid-rail (GHz) | at least 2.60 | 2.704 | 2.676 | 2.697 | 2.730 |
 | Sub-band overlap over 0.2 to 1.6 V (%) | at least 30 | 108 | 85.0 | 87.3 | 127 |
-| Smallest step, 20 mismatch samples (MHz) | at least 0 | 13.20 to 13.28 | | | |
+| Smallest step, 20 mismatch samples (MHz) | at least 0 | 13.20 to 13.27 | | | |
 | Overlap, 20 mismatch samples (%) | at least 30 | 105 to 108 | | | |
 | Start-up, t90 from enable (ns) | at most 50 | 3.84 | 4.91 | 4.96 | 3.01 |
 | Swing at the divider load (V pp differential) | at least 0.6 | 1.78 | 1.51 | 1.63 | 1.97 |
@@ -55,15 +55,15 @@ use 20 mismatch samples at tt.
 | Settling after two decisions, target above the band (us) | at most 1.0 | 0.655 | 0.676 | 0.672 | 0.655 |
 | Wrong search decisions, target below the band | 0 at tt | 0 | | | |
 | Settling after two decisions, target below the band (us) | at most 1.0 | 0.655 | 0.655 | 0.655 | 0.655 |
-| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 103 | 85.6 | 83.9 | 110 |
+| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 107 | 86.1 | 84.3 | 111 |
 | Reach up from mid-rail, every code (steps) | at least 0.6 | 1.03 | 0.75 | 0.92 | 1.42 |
 | Reach down from mid-rail, every code (steps) | at least 0.6 | 1.07 | 1.11 | 0.98 | 0.88 |
-| Reach up, oscillating carrier (steps) | at least 0.6 | 1.02 | 0.81 | 0.93 | 1.13 |
-| Reach down, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.95 | 0.85 | 0.95 |
+| Reach up, oscillating carrier (steps) | at least 0.6 | 1.03 | 0.81 | 0.93 | 1.14 |
+| Reach down, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.98 | 0.86 | 0.94 |
 | t90 shift, tolerances tightened tenfold (ns) | at most 1 | 0.0005 | 0.0022 | 0.0007 | 0.0002 |
 | Carrier shift, transient step halved (%) | at most 0.05 | 0.027 | 0.026 | 0.028 | 0.031 |
 | Carrier drift, band ends (%) | at most 0.01 | 0.002 | 0.007 | 0.004 | 0.0003 |
-| Carrier drift, every overlap run (%) | at most 0.01 | 0.005 | 0.008 | 0.007 | 0.002 |
+| Carrier drift, every overlap run (%) | at most 0.01 | 0.005 | 0.007 | 0.007 | 0.002 |
 | Final carrier drift of the search runs, above / below (%) | at most 0.05 | 0.002 / 0.004 | 0.007 / 0 | 0.005 / 0 | 0.002 / 0.004 |
 
 The first ten rows and the two main-function rows for the target above the
@@ -72,9 +72,12 @@ band ends keep 2.9 band steps of margin at code 0 (ss_hot) and 4.35 at code 31
 (ff_cold), and at least 2.66 and 2.89 steps at the crossings (doc/crossings.rst).
 t90 is interpolated between cycle centres, to about 4 ps on a known
 exponential envelope, so the tolerance row now sees a shift under one cycle.
-The drift rows hold every judged frequency to a settled carrier: codes 0 and
-1 run for 150 ns while the swing pumps their off bank plates from the 0.93 V
-mid bias to 1.15 to 1.42 V.
+The drift rows hold every judged frequency to a settled carrier: code 0 runs
+for 150 ns while the swing pumps its off bank plates from the 0.93 V mid bias
+to 1.15 to 1.42 V, and the overlap runs read code 1 for 60 ns after a step
+from code 0, with those plates already pumped. The band ends are read at a
+maximum step of T/100; the overlap and reach runs compare carriers of one
+step size at T/50, which reads every carrier about 0.11% lower alike.
 
 The same rows on the schematic alone, without the drawn wiring, come from
 `signoff sim signoff/vco.toml tank bank --schematic --samples 0` of
@@ -109,13 +112,13 @@ unchanged in every bench. Its derivation is in doc/coil.rst.
 
 Peak device voltages come from the same run, over the osc deck (codes 0 and
 31 at mid-rail, 45 ns) and the cover deck's code-0 runs at vtune 0.2 V,
-mid-rail and 1.6 V (150 ns, off plates pumped):
+mid-rail and 1.6 V (150 ns, off plates pumped, then code 1 for 60 ns):
 
 | Device, voltage (V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| pair, drain to source | 1.67 | 1.61 | 1.65 | 1.70 |
+| pair, drain to source | 1.66 | 1.61 | 1.65 | 1.70 |
 | pair, gate to drain | 1.65 | 1.59 | 1.64 | 1.69 |
-| bank switch, gate to plate | 1.86 | 1.73 | 1.77 | 1.99 |
+| bank switch, gate to plate | 1.86 | 1.73 | 1.76 | 1.99 |
 | bank switch, drain to source | 1.11 | 1.12 | 1.17 | 1.09 |
 | varactor, gate to well or diffusion | 1.87 | 1.76 | 1.63 | 1.94 |
 
