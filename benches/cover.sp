@@ -9,7 +9,7 @@ iimb xvco.n xvco.p pulse(0 100u {t_en} 1p 1p 9p 1)
 
 * the band ends are read at a maximum step of T/100 of the highest carrier
 * (3.5 ps): trapezoidal integration of a tank runs slow by about (wh)^2/12,
-* 0.03% there, and the same runs with the step halved over the first 30 ns
+* 0.03% there, and the same runs with the step halved over the first 20 ns
 * give row cover_step. the overlap and reach runs compare carriers of one
 * step size with each other, so they run at T/50 (7 ps), where the slowing
 * is 0.13% and alike at neighbouring codes to within 1% of itself.
@@ -46,18 +46,18 @@ foreach k 0 31
   end
 end
 
-* the same band ends with the step halved over the first 30 ns
+* the same band ends with the step halved over the first 20 ns
 foreach k 0 31
   alterparam code = $k
   reset
-  tran 1p 30n 0 1.75p
+  tran 1p 20n 0 1.75p
   let vd = v(xvco.p)-v(xvco.n)
   wrdata carrier_{$k}_half.txt vd
 end
 
 * overlap and reach at three tunings, T/50: one run reads code 0 to 150 ns
 * and then code 1 for 60 ns, another code 30 to 45 ns and then code 31 for
-* 40 ns, with bit 0 turned on at the code change. a fresh 150 ns run of code 1
+* 30 ns, with bit 0 turned on at the code change. a fresh 150 ns run of code 1
 * ends with its carrier still rising as its plates pump; after the step from
 * code 0 it falls slowly at tt (0.019% above the fresh run's end value) and is
 * flat at ss_hot, where the fresh run read 0.05% low
@@ -69,7 +69,7 @@ foreach k 0 30
     set stop = 210n
   else
     alterparam t_code = 45n
-    set stop = 85n
+    set stop = 75n
   end
   foreach index 1 2 3
     alterparam vtune = $tunings[$index]

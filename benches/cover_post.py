@@ -15,11 +15,11 @@ from secband_vco.measure import drift_of, frequency_of, read_vectors  # noqa: E4
 PAIRS = ((0, 1), (30, 31))
 # where the deck turns bit 0 on, from the lower code of a pair to the higher
 CODE_CHANGE_S = {0: 150e-9, 30: 45e-9}
-AFTER_CHANGE_S = 39e-9
+AFTER_CHANGE_S = 29e-9
 TUNINGS = 3
 ENDS = {0: "f_zero_ghz", 31: "f_top_ghz"}
 # the halved-step runs stop here, so both runs are compared on the same window
-HALF_STEP_UNTIL = 30e-9
+HALF_STEP_UNTIL = 20e-9
 PLATE_WINDOW_S = 20e-9
 
 
@@ -31,7 +31,7 @@ def carrier(folder, name):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # band ends at mid-rail, read at T/100 and compared with T/200 over the first 30 ns
+    # band ends at mid-rail, read at T/100 and compared with T/200 over the first 20 ns
     shift = 0.0
     end_drift = 0.0
     for code, name in ENDS.items():

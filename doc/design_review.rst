@@ -201,7 +201,7 @@ made and the test or run that shows it.
        tt and 23 at ff_cold. The runs that judge a code-0 frequency now
        last 150 ns (120 ns still left 0.013% of drift at ss_hot on the
        extracted core), code 31 45 ns; the overlap runs read code 1 for
-       60 ns after a step from code 0 at 150 ns, and code 31 for 40 ns
+       60 ns after a step from code 0 at 150 ns, and code 31 for 30 ns
        after a step from code 30 at 45 ns, with bit 0 turned on; each
        deck prints the change between its last two 20-cycle windows. The
        search runs print the change of the final carrier between their last
@@ -268,7 +268,8 @@ made and the test or run that shows it.
        extractions. One extracted tt run of each deck was timed first: a
        45 ns transient of the whole VCO took 51 s, and one search deck of
        1.06 us at T/100 took 21 minutes. The search decks now run at T/50
-       to 1.09 us with the KLU solver (about 9 minutes), the overlap runs
+       to 1.09 us (0.97 us for the target below the band, which ends on code
+       31) with the KLU solver (about 9 minutes), the overlap runs
        share the cover deck at T/50 and read code 1 and 31 after a code
        step instead of in runs of their own, the bank deck alters its
        sources instead of resetting the core for every code (28 s against

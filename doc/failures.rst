@@ -365,7 +365,8 @@ Search-run drift read from too short windows
     0.1% of a divided period, and a 20 ns window holds only three periods.
     The drift is now taken between two 100 ns windows, and the search runs
     last 1.09 us so that the carrier at code 0, whose plates pump up after
-    the last decision, is settled before them.
+    the last decision, is settled before them. The run below the band ends
+    on code 31, whose plates are grounded, and stops at 0.97 us.
 
 Sign-off run over 30 minutes
     The first run of the core's configuration on the extracted core took
