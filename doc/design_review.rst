@@ -242,10 +242,10 @@ made and the test or run that shows it.
        decisions and their margins in counts were the same as with T/100.
        The block configurations run beside the core's, and make prints
        each configuration's time.
-     - CI prints each configuration's time. In ``make check`` of
-       2026-12-23 on 8 cores the core's sign-off run took 1490 s and the
-       block configurations 10 to 153 s beside it; the whole command took
-       1497 s. The search decks still start after the cover deck and the
+     - CI prints each configuration's time. In ``.ci/run`` on a clean
+       clone of 2026-12-23 on 8 cores the core's sign-off run took 1447 s
+       and the block configurations 13 to 163 s beside it; the whole run
+       took 1472 s. The search decks still start after the cover deck and the
        shorter benches, as signoff starts runs in the order of the rows
        that need them, so the two run side by side only in part.
    * - W1

@@ -389,7 +389,11 @@ CI over 30 minutes with the drawn core
     cover deck runs its overlap and reach runs at a maximum step of T/50,
     reading codes 1 and 31 after a step from codes 0 and 30 in the same
     run. ``make check`` of 2026-12-23 then took 1497 s, the core's run
-    1490 s. The overlap runs compare carriers of one step size, which T/50
+    1490 s, but the next CI run on a clean clone took 1707 s (core 1678 s),
+    as the host ran every simulation slower. The search run below the band,
+    which ends on code 31, now stops at 0.97 us, the halved-step runs at
+    20 ns, and code 31 is read 30 ns after its step: CI on a clean clone of
+    2026-12-23 then took 1472 s, the core's run 1447 s. The overlap runs compare carriers of one step size, which T/50
     reads about 0.11% lower alike; at tt the overlap moved from 103.36% to
     103.38% with the step. Reading code 1 after the step showed that the
     fresh 150 ns runs of code 1 had read up to 0.05% low at ss_hot, still

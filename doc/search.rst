@@ -180,17 +180,20 @@ short window inside the band      target 27 ends on code 16 at cycle 21
 ``make -f tests/logic.mk logic_synth`` runs the synthesis and fails on any
 latch. The target ``logic`` runs both.
 
-The system bench (``benches/system.sp``) runs the transistor VCO with the search
-in short_window mode through d_cosim. Icarus cannot be restarted after an
-ngspice reset, so both targets share one transient of 2.19 us, each with its own
-enable period of 1 us and its own start-up imbalance. The deck writes the
-digital nets to ``system.vcd``, and ``benches/system_post.py`` derives the
-figures below from it.
+The system benches run the transistor VCO with the search in short_window
+mode through d_cosim, one deck a target, since Icarus cannot be restarted
+after an ngspice reset: ``benches/system.sp`` with the target above the band
+(the search ends on code 0) to 1.09 us, and ``benches/system_low.sp`` with the
+target below it (code 31) to 0.97 us, both with the drive of
+``benches/search_drive.spice``. Each deck writes the digital nets to
+``system.vcd``, and ``benches/system_post.py`` derives the figures below from
+it.
 
 ======================== =================================================================
 Figure                   Meaning
 ======================== =================================================================
 wrong_decisions          decisions against the carrier frequency measured over their window
+final_drift_pct          change of the final carrier between the last two 100 ns windows
 settle_us                worst time from en until every divided period after the final
                          code stays within 0.5% of the final frequency
 margin_counts_N          distance of each decision's count from the target
@@ -201,4 +204,5 @@ final_code_N             final code of each enable period
 
 The final frequency is the mean over the last 20 ns of an enable period. A
 carrier that still moves in the last 100 ns fails the bench, so settle_us
-cannot exceed about 0.9 us with passing.
+can be read up to about 0.93 us above the band and 0.81 us below it; a later
+settling fails the bench rather than passing.

@@ -33,7 +33,7 @@ The pair, tail, bank and varactor are drawn (layout/), pass Magic and KLayout
 DRC and netgen LVS in their own configurations, and every deck of the core
 simulates their extraction (capacitance only). The buffer and the coil stay
 schematic. The figures below come from the sign-off run `signoff run
-signoff/vco.toml` of 2026-12-23 on that extracted core, at the four corners of
+signoff/vco.toml` of 2026-12-23 (in `.ci/run` on a clean clone) on that extracted core, at the four corners of
 the specification (tt 1.8 V 27 C; ss_hot 1.62 V 85 C; ss_cold 1.62 V -40 C;
 ff_cold 1.98 V -40 C; res and cap follow the process). signoff labels them
 "on the schematic", since the buffer has no layout. The bank's matching rows
@@ -55,16 +55,16 @@ use 20 mismatch samples at tt.
 | Settling after two decisions, target above the band (us) | at most 1.0 | 0.655 | 0.676 | 0.672 | 0.655 |
 | Wrong search decisions, target below the band | 0 at tt | 0 | | | |
 | Settling after two decisions, target below the band (us) | at most 1.0 | 0.655 | 0.655 | 0.655 | 0.655 |
-| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 107 | 86.1 | 84.3 | 111 |
+| Overlap of the oscillating carrier, codes 0/1 and 30/31 (%) | at least 30 | 107 | 86.2 | 84.4 | 111 |
 | Reach up from mid-rail, every code (steps) | at least 0.6 | 1.03 | 0.75 | 0.92 | 1.42 |
 | Reach down from mid-rail, every code (steps) | at least 0.6 | 1.07 | 1.11 | 0.98 | 0.88 |
 | Reach up, oscillating carrier (steps) | at least 0.6 | 1.03 | 0.81 | 0.93 | 1.14 |
 | Reach down, oscillating carrier (steps) | at least 0.6 | 0.99 | 0.98 | 0.86 | 0.94 |
 | t90 shift, tolerances tightened tenfold (ns) | at most 1 | 0.0005 | 0.0022 | 0.0007 | 0.0002 |
-| Carrier shift, transient step halved (%) | at most 0.05 | 0.027 | 0.026 | 0.028 | 0.031 |
+| Carrier shift, transient step halved (%) | at most 0.05 | 0.027 | 0.025 | 0.027 | 0.028 |
 | Carrier drift, band ends (%) | at most 0.01 | 0.002 | 0.007 | 0.004 | 0.0003 |
 | Carrier drift, every overlap run (%) | at most 0.01 | 0.005 | 0.007 | 0.007 | 0.002 |
-| Final carrier drift of the search runs, above / below (%) | at most 0.05 | 0.002 / 0.004 | 0.007 / 0 | 0.005 / 0 | 0.002 / 0.004 |
+| Final carrier drift of the search runs, above / below (%) | at most 0.05 | 0.002 / 0.004 | 0.007 / 0.003 | 0.005 / 0 | 0.002 / 0.001 |
 
 The first ten rows and the two main-function rows for the target above the
 band are the specification's; the rest are this configuration's own. The
