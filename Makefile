@@ -11,9 +11,9 @@ include tests/logic.mk
 include benches/crossings.mk
 .DEFAULT_GOAL := all
 
-.PHONY: all env sim test check coil cosim gds signoff clean
+.PHONY: all env sim test check coil cosim model gds signoff clean
 
-all: env coil cosim gds
+all: env coil cosim model gds
 
 env: $(VENV)/ready
 
@@ -26,6 +26,12 @@ coil: env
 	$(PYTHON) -m secband_vco.coil --check
 
 cosim: build/search_cosim.vvp
+
+model: build/vco.osdi
+
+build/vco.osdi: model/vco.va
+	mkdir -p build
+	openvaf model/vco.va -o $@
 
 gds:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "gds: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
