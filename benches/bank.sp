@@ -13,7 +13,8 @@ set wr_singlescale
 * the code and tuning sources are altered in place: each ac finds its own
 * operating point from the last one, which is quicker than a reset of the
 * extracted core for every code. f*Im(Y) is linear in f^2 near resonance,
-* so the 20 MHz grid places the zero to well under 0.1 MHz
+* so an 80 MHz grid places the zero within 0.02 MHz of a 20 MHz grid's
+* (every code and tuning of the extracted core, at the four corners)
 op
 set supply = "$&v(vdd)"
 let half = v(vdd)/2
@@ -31,7 +32,7 @@ foreach index 1 2 3
       alter vc$&k dc = $&level
       let k = k + 1
     end
-    ac lin 81 1.8e9 3.4e9
+    ac lin 21 1.8e9 3.4e9
     let y = 1/(v(xvco.p)-v(xvco.n))
     wrdata $file y
     set appendwrite

@@ -100,21 +100,29 @@ def reaches(table):
     return up, down
 
 
+def read_sweeps(path, codes):
+    """Resonance of each admittance sweep appended in one wrdata file, one sweep a code."""
+    codes = list(codes)
+    count = len(codes)
+    frequency, (admittance,) = read_vectors(path, 1, complex_values=True)
+    sweeps = split_sweeps(frequency)
+    if len(sweeps) != count:
+        raise ValueError(f"{path}: {len(sweeps)} sweeps, expected {count}")
+    found = np.empty(count)
+    for index, (first, last) in enumerate(sweeps):
+        try:
+            found[index], _ = resonance(frequency[first:last], admittance[first:last])
+        except ValueError as error:
+            raise ValueError(f"{path}, code {codes[index]}: {error}") from None
+    return found
+
+
 def read_bank(folder):
     """The resonance table from the three bank files in `folder`."""
     folder = Path(folder)
     table = np.empty((CODES, len(FILES)))
     for column, name in enumerate(FILES):
-        path = folder / name
-        frequency, (admittance,) = read_vectors(path, 1, complex_values=True)
-        sweeps = split_sweeps(frequency)
-        if len(sweeps) != CODES:
-            raise ValueError(f"{path}: {len(sweeps)} sweeps, expected {CODES}")
-        for code, (first, last) in enumerate(sweeps):
-            try:
-                table[code, column], _ = resonance(frequency[first:last], admittance[first:last])
-            except ValueError as error:
-                raise ValueError(f"{path}, code {code}: {error}") from None
+        table[:, column] = read_sweeps(folder / name, range(CODES))
     return table
 
 
