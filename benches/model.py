@@ -247,7 +247,6 @@ vvt vtune_src 0 {{vdd/2}}
 rvt vtune_src vtune 10k
 vref refclk_src 0 pulse(0 {{vdd}} {REFCLK_PERIOD - 100e-12:.6g} 200p 200p {REFCLK_PERIOD / 2 - 200e-12:.6g} {REFCLK_PERIOD:.6g})
 rref refclk_src refclk 500
-cref refclk 0 5f
 vovr ovr_src 0 0
 rovr ovr_src ovr 500
 vshort short_src 0 0

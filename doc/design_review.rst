@@ -3,9 +3,7 @@ Design review
 
 The plan was reviewed before design work by working concrete failing cases
 through it. The table keeps each finding with its fix and the test or run
-that covers it. "Now" marks a test or run that exists in this tree, "later"
-one that comes with a part not built yet (the model, the logic bench around
-the model, the layout).
+that covers it. Every test or run named exists in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -61,16 +59,20 @@ the model, the layout).
        every code as the deck had them before its code steps, run at T/100
        and at T/50 (``signoff sim signoff/vco.toml cover --corner tt`` of
        2026-12-23): overlap 103.36% and 103.38%, reach up 1.023 and 1.027
-       steps, reach down 0.989 and 0.983 steps. Later: the model's count
-       test.
+       steps, reach down 0.989 and 0.983 steps. tests/test_model.py counts
+       the model's f/16 over 1024 reference cycles against its table within
+       one count at two codes, and the model bench runs its agreement twice,
+       at a step of 0.2 and 0.1 ns (model_step_shift_pct, under 0.0002%).
    * - R5
      - A 64-cycle SAR window resolves 8 MHz, so a wrong late decision leaves
        the nearest-neighbour pair off the target.
      - major
      - 256-cycle SAR windows, 1024-cycle final comparison (3395 cycles).
      - Now: the Icarus testbench sweeps 40 targets near the low band end on a
-       behavioural source. Later: the same sweep around the model at the fast
-       corner's step size.
+       behavioural source, and the logic bench sweeps targets 4573 to 4578 in
+       0.5 MHz steps across the half-way point of codes 28 and 29 of its band
+       around the model. Its step there, 11.3 MHz, is below the smallest step
+       of any corner (12.4 MHz at ff_cold, bank deck).
    * - R6
      - The short-window cycle count left out the reset synchroniser and the
        readback cycles, so settle_us came to 1.0 us or more.
@@ -93,10 +95,13 @@ the model, the layout).
      - Transient characterisation of 32 codes costs about 32 minutes a
        corner; AC alone misses a large-signal shift.
      - major
-     - AC for every code, corrected by the transient-to-AC ratio at two codes.
-       The shift measured here is 1 to 4%, well above the 0.3% first
-       assumed, so the correction is needed at every code end.
-     - Later: the model bench.
+     - AC for every code, corrected by the transient-to-AC ratio. The shift
+       measured here runs from -0.1 to 1.8% at code 0 to 2.5 to 4.2% at code
+       31 and bends between, so the ratio is fitted as a quadratic in the AC
+       frequency through codes 0, 12 and 31.
+     - Now: the model bench at every corner, one transient through six codes
+       at T/100, three for the fit and codes 4, 13 and 29 for the agreement
+       (doc/model.rst).
    * - R9
      - The CI time estimate left out the fault phase.
      - major
@@ -120,8 +125,9 @@ the model, the layout).
      - minor
      - Two out-of-band targets per corner with margins printed; mixed paths
        left to the logic bench.
-     - Now: the system deck prints each decision's margin in counts. Later:
-       mixed paths around the model.
+     - Now: the system deck prints each decision's margin in counts, and the
+       logic bench runs four targets between codes whose decisions are mixed,
+       around the model.
    * - R12
      - pfet_01v8's flat band near +0.2 V puts a DC-connected varactor's well
        on the tank.
@@ -276,3 +282,32 @@ made and the test or run that shows it.
        66 s a run at tt, figures equal to four digits), and the transient
        decks use KLU.
      - CI prints each configuration's time (see V5).
+   * - W3
+     - The model bench, serial, with settled references on the extracted
+       core and nine calibration runs, comes to about 20 minutes a corner,
+       near the 30-minute time-out.
+     - major
+     - One extracted tt run was timed first. The references share one
+       transient: code 0 runs for 150 ns while its plates pump and five
+       more codes follow at 35 ns each, each turning more cells on. The
+       nine calibrations are one ngspice run each at a maximum step of 1 ns.
+     - The model bench's time in CI: 7.5 minutes at tt and 8 minutes at the
+       other corners in ``signoff sim`` runs of 2026-12-23 beside other
+       work (chain transient 5 to 6 minutes, calibrations 2 minutes).
+   * - W4
+     - A model-moving fault in a drawn block reaches nothing, and a fault
+       that the characterisation sees cannot move the agreement.
+     - critical
+     - tests/faults/bank_code_order.patch swaps code3 and code4 at the
+       bank's instance in vco.spice and is aimed at calibration_residual. The
+       residual is counted along the band in frequency, so a search that
+       misses the best carrier reads at least one step.
+     - The faults check of the core's configuration.
+   * - W5
+     - The 13-bit count crosses from the fdiv to the refclk domain through a
+       handshake alone; timed as synchronous it shows gaps of about 0.05 ns.
+     - major
+     - A maximum data-path delay of 10 ns on the bus, a third of the
+       31.25 ns stability window, with its hold excepted; only the
+       synchronisers' first stages are false paths (flow/constraint.sdc).
+     - The flow bench's slack rows (doc/flow.rst).

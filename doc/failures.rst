@@ -399,3 +399,35 @@ CI over 30 minutes with the drawn core
     fresh 150 ns runs of code 1 had read up to 0.05% low at ss_hot, still
     rising, so the oscillating overlap at codes 0/1 there is now 95% where
     it read 85.6%.
+
+Model, logic and flow
+---------------------
+
+Calibration residual blind to an out-of-order bank
+    The first model bench placed its nine targets by code number and
+    divided each residual by the step to the neighbouring code. On a copy
+    with code3 and code4 swapped at the bank's instance (the planted fault
+    tests/faults/bank_code_order.patch), a scratch run at tt read a worst
+    residual of 0.499 step, inside the limit. The targets followed the
+    faulty codes, and where a search ended on code 23 beside a target at
+    code 8, the step to code 24 was nine units wide. The targets are now
+    placed along the band in frequency, and the residual is divided by the
+    gap to the next carrier in frequency order; the same run then read 4.66
+    steps (band position 19.5 ending on code 24). On a bank in order both
+    definitions agree.
+
+Search deck at twice the step
+    To shorten CI, the search deck above the band was run at tt with a
+    maximum step of 15 ps (T/25) instead of 7.5 ps. It had not finished
+    after 9 minutes, against 9 to 11 minutes at 7.5 ps, so its step is set
+    by the truncation error rather than by the limit, and the deck stays at
+    T/50.
+
+Routing of the search logic
+    With the flow's default core margin of 1 um, one trial of the stock flow
+    left a met3 spacing violation between target[10] and the supply ring,
+    which took 30 router iterations and 7.5 minutes. A margin of 4 um
+    cleared it. A first bound of 6 ns on the count bus from the fdiv domain
+    failed at the slow corner, where the path from fcount through the
+    comparisons into code_reg takes 8.95 ns; the bound is now 10 ns, still a
+    third of the 31.25 ns window in which the count is still (doc/flow.rst).

@@ -44,7 +44,7 @@ use 20 mismatch samples at tt.
 | Code 31 at mid-rail (GHz) | at most 2.30 | 2.160 | 2.071 | 2.079 | 2.248 |
 | Code 0 at mid-rail (GHz) | at least 2.60 | 2.704 | 2.676 | 2.697 | 2.730 |
 | Sub-band overlap over 0.2 to 1.6 V (%) | at least 30 | 108 | 85.0 | 87.3 | 127 |
-| Smallest step, 20 mismatch samples (MHz) | at least 0 | 13.20 to 13.27 | | | |
+| Smallest step, 20 mismatch samples (MHz) | at least 0 | 13.20 to 13.28 | | | |
 | Overlap, 20 mismatch samples (%) | at least 30 | 105 to 108 | | | |
 | Start-up, t90 from enable (ns) | at most 50 | 3.84 | 4.91 | 4.96 | 3.01 |
 | Swing at the divider load (V pp differential) | at least 0.6 | 1.78 | 1.51 | 1.63 | 1.97 |
@@ -65,9 +65,26 @@ use 20 mismatch samples at tt.
 | Carrier drift, band ends (%) | at most 0.01 | 0.002 | 0.007 | 0.004 | 0.0003 |
 | Carrier drift, every overlap run (%) | at most 0.01 | 0.005 | 0.007 | 0.007 | 0.002 |
 | Final carrier drift of the search runs, above / below (%) | at most 0.05 | 0.002 / 0.004 | 0.007 / 0.003 | 0.005 / 0 | 0.002 / 0.001 |
+| Calibration residual, nine targets (band steps, model) | at most 0.6 | 0.499 | 0.506 | 0.508 | 0.507 |
+| Calibration time, en to done (us, model) | at most 150 | 106.1 | 106.1 | 106.1 | 106.1 |
+| Model against transistors, codes 4, 13 and 29 (%) | at most 0.5 | 0.009 | 0.023 | 0.032 | 0.003 |
+| Phase noise at 1 MHz, code 16, Leeson estimate (dBc/Hz) | at most -112, stretch | -113.8 | -114.6 | -115.1 | -113.9 |
+| Failed checks of the logic bench and the reset test | 0 at tt | 0 | | | |
+| Routing and antenna violations of the search's flow | 0 at tt | 0 | | | |
+| Worst setup slack of the flow, slow and fast corners, 5% derate (ns) | at least 0 | 0.625 | | | |
+| Worst hold slack of the flow, slow and fast corners, 5% derate (ns) | at least 0 | 0.153 | | | |
 
-The first ten rows and the two main-function rows for the target above the
-band are the specification's; the rest are this configuration's own. The
+The first ten rows, the two main-function rows for the target above the
+band and the last eight are the specification's; the rest are this
+configuration's own. The model, phase-noise, logic and flow rows come from
+command benches: the model bench characterises the Verilog-A model at each
+corner from the extracted core and runs the search through d_cosim with it
+at nine targets (doc/model.rst), the phase noise is a Leeson estimate from
+.noise and the loaded tank (doc/phase_noise.rst), the logic bench runs the
+search around the model at tt (doc/logic.rst), and the flow bench takes the
+search through the stock OpenROAD flow (doc/flow.rst). The logic and flow
+rows have no corner of their own; the flow times its own slow and fast
+corners. The
 band ends keep 2.9 band steps of margin at code 0 (ss_hot) and 4.35 at code 31
 (ff_cold), and at least 2.66 and 2.89 steps at the crossings (doc/crossings.rst).
 t90 is interpolated between cycle centres, to about 4 ps on a known
@@ -103,8 +120,15 @@ CI) every row holds except the small-signal downward reach with ss
 transistors, high passives, 1.98 V and -40 C, 0.55 step against 0.6. It is
 listed in `signoff/pending`, and doc/crossings.rst gives every figure.
 
-The calibration, model agreement, logic bench, flow and phase-noise rows are
-not built yet and stand in `signoff/pending` with every other open item.
+Four faults are planted by the faults check, each a patch applied to a copy:
+the pair instanced with n on both tank ports (caught by core_margin), code3
+and code4 swapped at the bank's instance (caught by calibration_residual,
+through the model), the search's nearest-neighbour comparison turned the
+wrong way (caught by logic_bench), and in the bank's configuration a unit
+capacitor drawn too large (caught by its LVS).
+
+The datasheet (doc/datasheet.md) gathers these figures as minimum, typical
+and maximum over the corners.
 
 The coil is a 426 um square spiral on met5, 20 um wide with 2 um spacing and
 3 turns: L = 6.42 nH differential, Q = 9.32 at 2.45 GHz. That Q is used
@@ -145,8 +169,11 @@ The drawn blocks, each signed off alone by its configuration in signoff/:
 
 ![Bank](doc/bank.png)
 
-The plots are written by `python3 doc/plots.py` from the last sign-off run,
-and the layout picture by `$PYTHON_EXE doc/layout_plot.py` from build/gds.
+![Calibration](doc/calibration.png)
+
+The plots are written by `python3 doc/plots.py` from the last sign-off run
+(also the band chart and the phase-noise plot of the datasheet), and the
+layout picture by `$PYTHON_EXE doc/layout_plot.py` from build/gds.
 
 ## Ports
 
@@ -187,28 +214,32 @@ Two commands cover the work:
   printed.
 
 Both build what they need first: the Python environment in .venv from
-requirements.txt, the coil netlist check, the Icarus model of the search and
-the drawn blocks in build/gds (`$PYTHON_EXE layout/draw.py`, where
+requirements.txt, the coil netlist check, the Icarus model of the search,
+the compiled Verilog-A model (build/vco.osdi, by OpenVAF) and the drawn
+blocks in build/gds (`$PYTHON_EXE layout/draw.py`, where
 $PYTHON_EXE is a Python with the klayout module). `make crossings` runs the
 short benches at the crossings of the specification's ranges, outside CI.
 
 The project needs `signoff`, the project's sign-off command, together with
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, yosys with read_slang,
-Magic, netgen, KLayout's Python module, Python 3 (numpy, pytest and
-matplotlib are installed into .venv by make), and the sky130A kit under
-$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-Until the open items are built the run ends in SIGNOFF OPEN or FAIL, and
-`signoff/pending` lists what is open and why.
+ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog, yosys with
+read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Magic,
+netgen, KLayout's Python module, Python 3 (numpy, pytest and matplotlib are
+installed into .venv by make), and the sky130A kit under $PDK_ROOT. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. While a row is
+missed the run ends in SIGNOFF OPEN or FAIL, and `signoff/pending` lists
+what is open and why.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | netlist/ | one block a file: pair, tail, bank, varactor, buffer, the top level vco, and coil.spice (generated by secband_vco/coil.py) |
-| benches/ | plain ngspice decks with their post scripts: tank, bank, cover, osc, system and system_low (with search_drive.spice), the block decks gmid, pair_gm, tail_dc, bank_unit and varactor_cv, and the crossings configuration with its make fragment |
-| layout/ | the klayout.db drawing of pair, tail, bank and varactor (draw.py, one file a block, shared device rows in devices.py and rows.py) |
+| benches/ | plain ngspice decks with their post scripts: tank, bank, cover, osc, pn, system and system_low (with search_drive.spice), the block decks gmid, pair_gm, tail_dc, bank_unit and varactor_cv, the command benches model and logic, and the crossings configuration with its make fragment |
+| model/ | vco.va, the Verilog-A model of the carrier and its divide-by-16 (doc/model.rst) |
 | rtl/ | search.sv and its d_cosim wrapper |
-| secband_vco/ | coil model, measurement code (resonance, periods, amplitudes, drift), device peaks and bank figures |
+| flow/ | the stock OpenROAD flow of the search: configuration, constraints and the script that prints its figures (doc/flow.rst) |
+| layout/ | the klayout.db drawing of pair, tail, bank and varactor (draw.py, one file a block, shared device rows in devices.py and rows.py) |
+| secband_vco/ | coil model, measurement code (resonance, periods, amplitudes, drift), device peaks, bank figures, the model's table and calibration figures, the Leeson estimate and the flow's report readers |
 | signoff/ | vco.toml with its locked limits, one configuration for each drawn block, the shared corners (include/) and the pending list |
 | tests/ | Python tests, the Icarus testbench, planted faults under tests/faults, test inputs under tests/cases |
-| doc/ | block notes, the crossings and band margin, the design review, the failure notes, and the plot scripts |
+| doc/ | the datasheet, block notes, the model, logic bench, flow and phase-noise notes, the crossings and band margin, the design review, the failure notes, and the plot scripts |
