@@ -253,7 +253,11 @@ made and the test or run that shows it.
        and the block configurations 13 to 163 s beside it; the whole run
        took 1472 s. The search decks still start after the cover deck and the
        shorter benches, as signoff starts runs in the order of the rows
-       that need them, so the two run side by side only in part.
+       that need them, so the two run side by side only in part. With the
+       model, logic, flow and phase-noise benches and their faults, CI on a
+       clean clone of 2026-12-23 took 2685 s (core 2661 s: rows 2110 s,
+       faults 550 s), over the 30 minutes it aims at (doc/failures.rst,
+       Model bench in the fault phase).
    * - W1
      - With the pair drawn, a fault patched into its schematic changes
        nothing that is simulated.
@@ -261,7 +265,8 @@ made and the test or run that shows it.
      - The circuit fault is now a slip in the pair's instance in vco.spice,
        which stays schematic (n on both tank ports), still aimed at
        core_margin.
-     - The faults check of the core's configuration on the extracted core.
+     - The faults check of signoff/tank.toml, the tank deck alone on the
+       extracted core.
    * - W2
      - The extraction writes every gate finger as a device, about 760
        against 208 on the schematic.
@@ -291,9 +296,9 @@ made and the test or run that shows it.
        transient: code 0 runs for 150 ns while its plates pump and five
        more codes follow at 35 ns each, each turning more cells on. The
        nine calibrations are one ngspice run each at a maximum step of 1 ns.
-     - The model bench's time in CI: 7.5 minutes at tt and 8 minutes at the
-       other corners in ``signoff sim`` runs of 2026-12-23 beside other
-       work (chain transient 5 to 6 minutes, calibrations 2 minutes).
+     - The model bench's time in CI: 459 to 589 s a corner beside the other
+       benches (chain transient 5 to 6 minutes, calibrations 2 minutes),
+       and 550 s for its fault's rerun at the four corners at once.
    * - W4
      - A model-moving fault in a drawn block reaches nothing, and a fault
        that the characterisation sees cannot move the agreement.

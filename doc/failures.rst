@@ -431,3 +431,23 @@ Routing of the search logic
     failed at the slow corner, where the path from fcount through the
     comparisons into code_reg takes 8.95 ns; the bound is now 10 ns, still a
     third of the 31.25 ns window in which the count is still (doc/flow.rst).
+
+Model bench in the fault phase
+    The first CI run with the model took 2873 s, of which the core's
+    sign-off run took 2848 s: 1883 s for the rows and 963 s for the planted
+    faults. signoff gives each fault a fixed share of the cores, so with
+    three faults the model fault ran its four corners two at a time, about
+    eight minutes each. The pair fault, which needs only the tank deck, now
+    sits in a configuration of that deck alone (signoff/tank.toml), and the
+    model fault gets four cores. The next CI run on a clean clone took
+    2685 s: the core's run 2661 s, of which 550 s for the faults, but its
+    rows took 2110 s, 227 s more than before with the same benches, as the
+    host ran slower. CI stays over the 30 minutes it aims at. The longest
+    path is the two search decks (about 11 minutes a corner each, one after
+    the other on the same cores, since signoff starts the deck below the
+    band only after every locked row's runs) followed by the model bench
+    under its fault. A step limit that let the chain transient
+    pump its plates at 14 ps and read each code at 3.5 ps (a Verilog-A
+    device calling $bound_step) was tried at tt and dropped: the carriers
+    read 0.1 to 0.3% above the run at 3.5 ps and the supply current came out
+    unreadable. The cause was not pursued.

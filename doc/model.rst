@@ -172,13 +172,14 @@ swaps code3 and code4 at the bank's instance in vco.spice, codes 8 to 15
 switch 16 to 23 units. The model's table then follows the faulty bank and
 still agrees with the transistors, but no code path of the search reaches
 the carriers of units 16 to 23 once the first decision has chosen the
-upper half. In a scratch run at tt the target half-way between units 19 and
-20 ended on code 24, 4.7 steps away, so row calibration_residual fails.
+upper half. In the faults check of the CI run the worst residual reads
+4.647 to 4.662 steps at the four corners (at tt the target half-way between
+units 19 and 20 ends on code 24), so row calibration_residual fails.
 
 Time
 ----
 
-In the same CI run the bench took 459 to 494 s a corner on one core, beside
-the other benches: the transient of six codes about 5 to 6 minutes, the nine
-calibrations about 13 s each and the AC about 10 s. The planted fault reruns
-it at every corner.
+In the CI runs of 2026-12-23 the bench took 459 to 589 s a corner on one
+core, beside the other benches: the transient of six codes about 5 to 6
+minutes, the nine calibrations about 13 s each and the AC about 10 s. The
+planted fault reruns it at the four corners at once, in 550 s.

@@ -73,7 +73,8 @@ def band():
 def calibration(target=3):
     signals, last = read_vcd(RUN / "model" / "tt" / f"search_{target}.vcd")
     bits = [f"c{k}_d" for k in range(4, -1, -1)]
-    changes = sorted({when for bit in bits for when, _ in signals[bit]} | {0.0, last})
+    enable = edges(signals["en_d"], "1")[0]
+    changes = sorted({when for bit in bits for when, _ in signals[bit] if when > enable} | {enable, last})
     times, codes = [], []
     for when in changes:
         times.append(when * 1e6)
@@ -85,7 +86,7 @@ def calibration(target=3):
         axis.axvline(when * 1e6, color="grey", linewidth=0.5)
         axis.annotate("done", (when * 1e6, codes[-1]), textcoords="offset points", xytext=(-30, 6),
                       fontsize=8)
-    axis.set_xlabel("time from power-up (us)")
+    axis.set_xlabel("time (us), en rises at 0.064 us")
     axis.set_ylabel("code")
     axis.set_ylim(-1, 32)
     axis.set_title(f"Calibration at tt, target {target} of the model bench (model)")
@@ -105,7 +106,7 @@ def phase_noise():
     axis.axvline(1e6, color="grey", linewidth=0.5)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title("Phase noise, Leeson estimate at code 16 (pn deck, extracted core)")
+    axis.set_title("Phase noise estimate, code 16, extracted core (pn deck)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(OUT / "phase_noise.png")

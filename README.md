@@ -121,7 +121,8 @@ transistors, high passives, 1.98 V and -40 C, 0.55 step against 0.6. It is
 listed in `signoff/pending`, and doc/crossings.rst gives every figure.
 
 Four faults are planted by the faults check, each a patch applied to a copy:
-the pair instanced with n on both tank ports (caught by core_margin), code3
+the pair instanced with n on both tank ports (caught by core_margin in
+signoff/tank.toml, a configuration of the tank deck alone), code3
 and code4 swapped at the bank's instance (caught by calibration_residual,
 through the model), the search's nearest-neighbour comparison turned the
 wrong way (caught by logic_bench), and in the bank's configuration a unit
@@ -209,7 +210,7 @@ Two commands cover the work:
   and prints its figures.
 - `make check` runs every test (Python, the Icarus testbench of the search,
   the latch check, the coil netlist against its generator) and then the whole
-  sign-off, `signoff run`, on each configuration in signoff/. The block
+  sign-off, `signoff run`, on each configuration in signoff/. The other
   configurations run beside the core's, and each configuration's time is
   printed.
 
@@ -240,6 +241,6 @@ what is open and why.
 | flow/ | the stock OpenROAD flow of the search: configuration, constraints and the script that prints its figures (doc/flow.rst) |
 | layout/ | the klayout.db drawing of pair, tail, bank and varactor (draw.py, one file a block, shared device rows in devices.py and rows.py) |
 | secband_vco/ | coil model, measurement code (resonance, periods, amplitudes, drift), device peaks, bank figures, the model's table and calibration figures, the Leeson estimate and the flow's report readers |
-| signoff/ | vco.toml with its locked limits, one configuration for each drawn block, the shared corners (include/) and the pending list |
+| signoff/ | vco.toml with its locked limits, one configuration for each drawn block, tank.toml (the core margin alone, with the pair fault), the shared corners (include/) and the pending list |
 | tests/ | Python tests, the Icarus testbench, planted faults under tests/faults, test inputs under tests/cases |
 | doc/ | the datasheet, block notes, the model, logic bench, flow and phase-noise notes, the crossings and band margin, the design review, the failure notes, and the plot scripts |

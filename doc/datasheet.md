@@ -73,8 +73,8 @@ same at -40 C) and ff_cold (ff, low resistors and capacitors, 1.98 V, -40 C).
    settling cycles on a 256-cycle window read back in 3 cycles, and then
    counts the codes either side of the target on 1024-cycle windows and
    keeps the nearer. A search ending on code 31 compares codes 30 and 31.
-4. done rises 3395 refclk cycles (106.1 us) after the search leaves reset,
-   and the code holds until en falls. The synthesizer may then close its
+4. done rises 3395 refclk cycles (106.1 us) after en, and the code holds
+   until en falls. The synthesizer may then close its
    loop.
 
 | Mode | refclk cycles | Time at 32 MHz |
