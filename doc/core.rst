@@ -65,7 +65,7 @@ of 0.35 x 900 um (about 0.84 Mohm) and held by 2000 um^2 of nfet gate oxide
 (one 100 x 20 um finger) beside the leg's own gate. ``gate`` is a separate net, so a later amplitude
 loop can drive it. The filter removes the reference's and the resistor's
 noise well below 1 MHz. A low-threshold pfet (1 x 0.35 um) shorts the
-resistor while en is low, so the gate follows the reference at power-up.
+resistor, so the gate follows the reference at power-up while en is low.
 
 =====================================  =======  =======  =======  =======
 Gate filter (extracted tail)           tt       ss_hot   ss_cold  ff_cold
@@ -79,9 +79,11 @@ The pole comes from an AC sweep and the settling times from a transient in
 which the bench current steps from 0 to 100 uA in 1 ns, both scratch ngspice
 decks on the present extracted tail of 2026-12-24 (ss_hot and ff_cold were
 not run for the settling times). The benches start from the settled
-enable-low operating point, so they do not see this time. Without
-the bypass, a VCO enabled at power-up would run from a partly charged gate
-for about 0.1 ms, most of the 150 us that calibration may take.
+enable-low operating point, so they do not see this time. The bypass works
+only while en is low. A VCO enabled together with vdd and ibias, or with en
+tied to vdd, runs from a partly charged gate for about 0.1 ms, most of the
+150 us that calibration may take, and fails its start-up and calibration,
+so en must stay low for at least 3 us after the bench current appears.
 
 The buffer legs, 120 um each in three 40 um fingers at l = 0.3 um, mirror
 their own 8 um diode, which the pfet mirror feeds with 100 uA. They stay off

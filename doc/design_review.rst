@@ -439,6 +439,13 @@ impulse-sensitivity phase-noise estimate at tt and a .noise of the tail.
      - minor
      - Both regenerated from runs.
      - ``make crossings`` record in doc/crossings.rst.
+   * - X11
+     - No document required en low at power-up; en raised with vdd leaves
+       the tail's filtered gate uncharged for about 0.1 ms.
+     - major
+     - Datasheet, calibration sequence: en low for 3 us after vdd and
+       ibias.
+     - No run; a documented order.
 
 The plan for the amplitude loop
 -------------------------------

@@ -15,7 +15,9 @@ Ports
 Port           Dir   Description
 ============== ===== ===========================================================
 refclk         in    reference clock, 32 MHz
-en             in    enable; low resets the search asynchronously
+en             in    enable; low resets the search asynchronously.
+                     It must be low at power-up: tied high, the search is
+                     never reset.
 fdiv           in    carrier divided by 16, up to 180 MHz (ff_cold, code 0)
 target[12:0]   in    normal mode: expected fdiv count in 1024 refclk cycles;
                      short_window: expected fdiv count in one 6-cycle window

@@ -191,7 +191,7 @@ layout picture by `$PYTHON_EXE doc/layout_plot.py` from build/gds.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V analog and logic supply, ground |
-| en | in | enable; low steers the tail current away from the pair, stopping the oscillator, and resets the search |
+| en | in | enable; low steers the tail current away from the pair, stopping the oscillator, and resets the search. Hold low for at least 3 us after vdd and ibias are present (calibration sequence). |
 | ibias | in | bench bias current, 100 uA into a diode-connected nfet |
 | vtune | in | tuning voltage, 0.2 to 1.6 V; the frequency rises with vtune |
 | refclk | in | reference clock, 32 MHz |

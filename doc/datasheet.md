@@ -35,7 +35,7 @@ at every corner.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V analog and logic supply, ground |
-| en | in | enable; low steers the tail current away from the pair, stopping the oscillator, and resets the search |
+| en | in | enable; low steers the tail current away from the pair, stopping the oscillator, and resets the search. Hold low for at least 3 us after vdd and ibias are present (calibration sequence). |
 | ibias | in | bias current, 100 uA into a diode-connected nfet |
 | vtune | in | tuning voltage, 0.2 to 1.6 V; the frequency rises with vtune |
 | refclk | in | reference clock, 32 MHz |
@@ -66,14 +66,20 @@ same at -40 C) and ff_cold (ff, low resistors and capacitors, 1.98 V, -40 C).
 
 ## Calibration sequence
 
-1. The synthesizer holds its loop open with vtune settled at mid-rail.
-2. en rises. The carrier reaches 90% of its amplitude within 5 ns, and the
+1. vdd and ibias are applied with en low, and en stays low for at least
+   3 us after both are present, while the tail's filtered mirror gate
+   settles through its bypass. With en raised together with vdd and ibias,
+   or tied to vdd, the gate charges through its 0.84 Mohm filter for about
+   0.1 ms, the core fails to start within the start-up time, the search
+   ends on a wrong code, and the search is never reset.
+2. The synthesizer holds its loop open with vtune settled at mid-rail.
+3. en rises. The carrier reaches 90% of its amplitude within 5 ns, and the
    search leaves reset after two refclk cycles.
-3. The search makes five successive-approximation decisions, each after 4
+4. The search makes five successive-approximation decisions, each after 4
    settling cycles on a 256-cycle window read back in 3 cycles, and then
    counts the codes either side of the target on 1024-cycle windows and
    keeps the nearer. A search ending on code 31 compares codes 30 and 31.
-4. done rises 3395 refclk cycles (106.1 us) after en, and the code holds
+5. done rises 3395 refclk cycles (106.1 us) after en, and the code holds
    until en falls. The synthesizer may then close its
    loop.
 
