@@ -9,6 +9,7 @@ bank: resonance of the loaded tank at 32 codes and three tuning voltages
 iac xvco.n xvco.p dc 0 ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 * the code and tuning sources are altered in place: each ac finds its own
 * operating point from the last one, which is quicker than a reset of the

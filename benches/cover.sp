@@ -23,6 +23,7 @@ iimb xvco.n xvco.p pulse(0 100u {t_en} 1p 1p 9p 1)
 * always simulated from its extraction, whose top cell labels the plates of cell
 * xcell4_0; signoff renames probes only on instances in the deck itself
 .control
+set num_threads=1
 set wr_singlescale
 save xvco.p xvco.n vdd xvco.tail c4 xvco.xbank.xcell4_0_plate_p xvco.xbank.xcell4_0_plate_n xvco.xvaractor.gate_p xvco.xvaractor.gate_n vtune
 op

@@ -18,6 +18,7 @@ iimb xvco.n xvco.p pulse(0 {1m*cdiff/10p} {t_en} 1p 1p 9p 1)
 * the plates of cell xcell4_0; signoff renames probes only on instances in the deck itself
 
 .control
+set num_threads=1
 set wr_singlescale
 save xvco.p xvco.n outp outn xvco.tail vdd#branch c4 xvco.xbank.xcell4_0_plate_p xvco.xbank.xcell4_0_plate_n xvco.xvaractor.gate_p xvco.xvaractor.gate_n vtune
 foreach k 0 31

@@ -8,6 +8,7 @@ itail tail 0 2m
 xdut p n tail 0 pair
 
 .control
+set num_threads=1
 op
 let tail_v = v(tail)
 echo "tail_v = $&tail_v"

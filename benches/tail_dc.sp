@@ -10,6 +10,7 @@ vbufn bufn 0 0.8
 xtail ibias en tail bufp bufn vdd 0 tail
 
 .control
+set num_threads=1
 op
 let itail = -i(vtail)*1e3
 let ibuf = -i(vbufp)*1e3

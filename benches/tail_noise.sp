@@ -16,6 +16,7 @@ vtail tail_src 0 dc 0.6 ac 1
 rsense tail_src tail 1 noisy=0
 
 .control
+set num_threads=1
 op
 let itail_ma = -i(vtail)*1e3
 echo "itail_ma = $&itail_ma"

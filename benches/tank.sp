@@ -15,6 +15,7 @@ vq q 0 dc {vdd} ac 0.5
 vr r 0 dc {vdd} ac 0.5 180
 
 .control
+set num_threads=1
 set wr_singlescale
 foreach k 0 16 31
   alterparam code = $k
