@@ -130,9 +130,16 @@ the review's run of the previous tree; an earlier clean-clone run of the
 same circuits (f6c1337) took 1528 s and 146.4 CPU minutes, with every
 figure the same. In the later run the core's sign-off took 1398 s and 120.2
 CPU minutes, the calibration configuration 354 s and 10.6 CPU minutes, and
-the block configurations 5 to 129 s each beside it. The 120 CPU minutes that a
-2-core machine needs are not yet reached, and `signoff/pending` says where
-the time goes.
+the block configurations 5 to 129 s each beside it. Two later clean-clone
+runs of the same circuits on 2026-12-24 (b93e24c, and 6782d5b with one
+ngspice thread in every deck) were green with every figure the same, but
+took 3377 s and 328.2 CPU minutes and 3601 s and 354.1 CPU minutes. In the
+second, the osc deck at tt took 212 s beside the other runs and 131 s run
+alone. The earlier runs took 125.9 to 146.4 CPU minutes for the same work,
+so the CPU time of a loaded run on this machine kind varies by more than a
+factor of two between sessions. The 120 CPU minutes that a 2-core
+machine needs are not yet reached, and `signoff/pending` says where the
+time goes.
 
 The datasheet (doc/datasheet.md) gathers these figures as minimum, typical
 and maximum over the corners.
