@@ -454,6 +454,21 @@ CI over 120 CPU minutes
     ``times`` ran in a pipeline's subshell; it now writes to a file from the
     shell that waited for the runs.
 
+Bench decks on two ngspice threads
+    The ngspice on PATH is built with OpenMP and runs two threads unless a
+    deck sets num_threads, and eight decks (bank, cover, gmid, osc,
+    pair_gm, tail_dc, tail_noise, tank) did not. Run alone, the osc deck at
+    tt took 3 min 49 s of CPU in 2 min 01 s on two threads and 2 min 10 s
+    of CPU in 2 min 11 s on one (scratch reruns of the deck of a clean-clone
+    run, 2026-12-24). Each of those decks now sets one thread, and the
+    figures of every configuration are the same byte for byte. The
+    clean-clone runs of that day still took 328.2 (two threads) and 354.1
+    (one thread) CPU minutes, against 125.9 to 146.4 for the same circuits
+    earlier; the osc deck at tt took 212 s beside the other runs against
+    131 s alone, so the runs crowded each other far more than in the
+    measurement of the entry above. This stays open (ci_cpu_time in
+    signoff/pending).
+
 Search through d_cosim lost in a folder with capitals
     Run from a folder whose path had capitals, the model and logic benches
     gave no searches: ngspice lowercases every netlist line, the d_cosim
